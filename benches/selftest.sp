@@ -1,0 +1,264 @@
+TALRO self-test in test mode with the logic co-simulated
+* ==============================================================================
+* selftest.sp  Production self-test of the whole channel
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+
+.param tper   = 6.25n
+.param tramp  = 20n
+.param tc0    = 21n
+.param tmode  = {tc0 + 4.5*tper}
+.param tsweep = {tmode + 16.5*tper}
+.param sweeps = 19
+.param first  = 4
+.param tend   = {tsweep + (sweeps + 0.5)*tper}
+
+* The window is [w, w + 2], with w stepping from 'first' once a period after
+* the count is final, so that it lies below, around and above the count.
+.func window(t) {max(0, min(sweeps - 1, floor((t - tsweep) / tper))) + first}
+.func bit(value, place) {floor(value / pow(2, place)) - 2 * floor(value / pow(2, place + 1))}
+
+* ------------------------------------------------------------------------------
+* Supply and sources
+* ------------------------------------------------------------------------------
+
+* ngspice's parameter substitution renames a node called vdd on an instance
+* line of about a hundred nodes, because vdd is also a parameter. The supply
+* net is called supply at this level for that reason.
+vsupply supply 0 pwl(0 0 {tramp} {vdd})
+
+vclk clk_src 0 pulse(0 {vdd} {tc0} 100p 100p {tper/2 - 100p} {tper})
+rclk clk_src clk 100
+cclk clk 0 20f
+vhit hit_src 0 0
+rhit hit_src hit 100
+chit hit 0 20f
+vtest test_src 0 pwl(0 0 {tmode} 0 {tmode + 100p} {vdd})
+rtest test_src test_mode 100
+ctest test_mode 0 20f
+
+* window registers of the pixel
+blow5  low5_a  0 v = {vdd} * bit(window(time), 5)
+blow4  low4_a  0 v = {vdd} * bit(window(time), 4)
+blow3  low3_a  0 v = {vdd} * bit(window(time), 3)
+blow2  low2_a  0 v = {vdd} * bit(window(time), 2)
+blow1  low1_a  0 v = {vdd} * bit(window(time), 1)
+blow0  low0_a  0 v = {vdd} * bit(window(time), 0)
+bhigh5 high5_a 0 v = {vdd} * bit(window(time) + 2, 5)
+bhigh4 high4_a 0 v = {vdd} * bit(window(time) + 2, 4)
+bhigh3 high3_a 0 v = {vdd} * bit(window(time) + 2, 3)
+bhigh2 high2_a 0 v = {vdd} * bit(window(time) + 2, 2)
+bhigh1 high1_a 0 v = {vdd} * bit(window(time) + 2, 1)
+bhigh0 high0_a 0 v = {vdd} * bit(window(time) + 2, 0)
+
+* ------------------------------------------------------------------------------
+* Channel
+* ------------------------------------------------------------------------------
+
+.include $ROOT/circuits/bank_edge.spice
+.include $ROOT/circuits/bank_tot.spice
+.include $ROOT/circuits/talro.spice
+
+xtalro hit clk test_mode ring_run a0 lclk toa_tap0 toa_tap1 toa_tap2 toa_tap3
++ toa_tap4 toa_tap5 toa_tap6 toa_tap7 toa_tap8 toa_tap9 toa_tap10 toa_tap11
++ toa_tap12 toa_tap13 toa_tap14 toa_tap15 toa_tap16 toa_tap17 toa_tap18
++ toa_tap19 toa_tap20 toa_tap21 toa_tap22 toa_tap23 toa_tap24 toa_tap25
++ toa_tap26 toa_tap27 toa_tap28 toa_tap29 toa_tap30 toa_count0 toa_count1
++ toa_count2 toa_count3 toa_count4 toa_count5 toa_count6 toa_count7 toa_count8
++ toa_count9 cal_tap0 cal_tap1 cal_tap2 cal_tap3 cal_tap4 cal_tap5 cal_tap6
++ cal_tap7 cal_tap8 cal_tap9 cal_tap10 cal_tap11 cal_tap12 cal_tap13 cal_tap14
++ cal_tap15 cal_tap16 cal_tap17 cal_tap18 cal_tap19 cal_tap20 cal_tap21
++ cal_tap22 cal_tap23 cal_tap24 cal_tap25 cal_tap26 cal_tap27 cal_tap28
++ cal_tap29 cal_tap30 cal_count0 cal_count1 cal_count2 cal_count3 cal_count4
++ cal_count5 cal_count6 cal_count7 cal_count8 cal_count9 tot_tap0 tot_tap1
++ tot_tap2 tot_tap3 tot_tap4 tot_tap5 tot_tap6 tot_tap7 tot_tap8 tot_tap9
++ tot_tap10 tot_tap11 tot_tap12 tot_tap13 tot_tap14 tot_tap15 tot_count0
++ tot_count1 tot_count2 tot_count3 tot_count4 tot_count5 tot_count6 tot_count7
++ tot_count8 tot_count9 valid tot_valid supply 0 talro
+cl_toa_tap0 toa_tap0 0 5f
+cl_toa_tap1 toa_tap1 0 5f
+cl_toa_tap2 toa_tap2 0 5f
+cl_toa_tap3 toa_tap3 0 5f
+cl_toa_tap4 toa_tap4 0 5f
+cl_toa_tap5 toa_tap5 0 5f
+cl_toa_tap6 toa_tap6 0 5f
+cl_toa_tap7 toa_tap7 0 5f
+cl_toa_tap8 toa_tap8 0 5f
+cl_toa_tap9 toa_tap9 0 5f
+cl_toa_tap10 toa_tap10 0 5f
+cl_toa_tap11 toa_tap11 0 5f
+cl_toa_tap12 toa_tap12 0 5f
+cl_toa_tap13 toa_tap13 0 5f
+cl_toa_tap14 toa_tap14 0 5f
+cl_toa_tap15 toa_tap15 0 5f
+cl_toa_tap16 toa_tap16 0 5f
+cl_toa_tap17 toa_tap17 0 5f
+cl_toa_tap18 toa_tap18 0 5f
+cl_toa_tap19 toa_tap19 0 5f
+cl_toa_tap20 toa_tap20 0 5f
+cl_toa_tap21 toa_tap21 0 5f
+cl_toa_tap22 toa_tap22 0 5f
+cl_toa_tap23 toa_tap23 0 5f
+cl_toa_tap24 toa_tap24 0 5f
+cl_toa_tap25 toa_tap25 0 5f
+cl_toa_tap26 toa_tap26 0 5f
+cl_toa_tap27 toa_tap27 0 5f
+cl_toa_tap28 toa_tap28 0 5f
+cl_toa_tap29 toa_tap29 0 5f
+cl_toa_tap30 toa_tap30 0 5f
+cl_toa_count0 toa_count0 0 5f
+cl_toa_count1 toa_count1 0 5f
+cl_toa_count2 toa_count2 0 5f
+cl_toa_count3 toa_count3 0 5f
+cl_toa_count4 toa_count4 0 5f
+cl_toa_count5 toa_count5 0 5f
+cl_toa_count6 toa_count6 0 5f
+cl_toa_count7 toa_count7 0 5f
+cl_toa_count8 toa_count8 0 5f
+cl_toa_count9 toa_count9 0 5f
+cl_cal_tap0 cal_tap0 0 5f
+cl_cal_tap1 cal_tap1 0 5f
+cl_cal_tap2 cal_tap2 0 5f
+cl_cal_tap3 cal_tap3 0 5f
+cl_cal_tap4 cal_tap4 0 5f
+cl_cal_tap5 cal_tap5 0 5f
+cl_cal_tap6 cal_tap6 0 5f
+cl_cal_tap7 cal_tap7 0 5f
+cl_cal_tap8 cal_tap8 0 5f
+cl_cal_tap9 cal_tap9 0 5f
+cl_cal_tap10 cal_tap10 0 5f
+cl_cal_tap11 cal_tap11 0 5f
+cl_cal_tap12 cal_tap12 0 5f
+cl_cal_tap13 cal_tap13 0 5f
+cl_cal_tap14 cal_tap14 0 5f
+cl_cal_tap15 cal_tap15 0 5f
+cl_cal_tap16 cal_tap16 0 5f
+cl_cal_tap17 cal_tap17 0 5f
+cl_cal_tap18 cal_tap18 0 5f
+cl_cal_tap19 cal_tap19 0 5f
+cl_cal_tap20 cal_tap20 0 5f
+cl_cal_tap21 cal_tap21 0 5f
+cl_cal_tap22 cal_tap22 0 5f
+cl_cal_tap23 cal_tap23 0 5f
+cl_cal_tap24 cal_tap24 0 5f
+cl_cal_tap25 cal_tap25 0 5f
+cl_cal_tap26 cal_tap26 0 5f
+cl_cal_tap27 cal_tap27 0 5f
+cl_cal_tap28 cal_tap28 0 5f
+cl_cal_tap29 cal_tap29 0 5f
+cl_cal_tap30 cal_tap30 0 5f
+cl_cal_count0 cal_count0 0 5f
+cl_cal_count1 cal_count1 0 5f
+cl_cal_count2 cal_count2 0 5f
+cl_cal_count3 cal_count3 0 5f
+cl_cal_count4 cal_count4 0 5f
+cl_cal_count5 cal_count5 0 5f
+cl_cal_count6 cal_count6 0 5f
+cl_cal_count7 cal_count7 0 5f
+cl_cal_count8 cal_count8 0 5f
+cl_cal_count9 cal_count9 0 5f
+cl_tot_tap0 tot_tap0 0 5f
+cl_tot_tap1 tot_tap1 0 5f
+cl_tot_tap2 tot_tap2 0 5f
+cl_tot_tap3 tot_tap3 0 5f
+cl_tot_tap4 tot_tap4 0 5f
+cl_tot_tap5 tot_tap5 0 5f
+cl_tot_tap6 tot_tap6 0 5f
+cl_tot_tap7 tot_tap7 0 5f
+cl_tot_tap8 tot_tap8 0 5f
+cl_tot_tap9 tot_tap9 0 5f
+cl_tot_tap10 tot_tap10 0 5f
+cl_tot_tap11 tot_tap11 0 5f
+cl_tot_tap12 tot_tap12 0 5f
+cl_tot_tap13 tot_tap13 0 5f
+cl_tot_tap14 tot_tap14 0 5f
+cl_tot_tap15 tot_tap15 0 5f
+cl_tot_count0 tot_count0 0 5f
+cl_tot_count1 tot_count1 0 5f
+cl_tot_count2 tot_count2 0 5f
+cl_tot_count3 tot_count3 0 5f
+cl_tot_count4 tot_count4 0 5f
+cl_tot_count5 tot_count5 0 5f
+cl_tot_count6 tot_count6 0 5f
+cl_tot_count7 tot_count7 0 5f
+cl_tot_count8 tot_count8 0 5f
+cl_tot_count9 tot_count9 0 5f
+cl_valid valid 0 5f
+cl_tot_valid tot_valid 0 5f
+
+* ------------------------------------------------------------------------------
+* Self-test logic
+* ------------------------------------------------------------------------------
+
+.model selftest   d_cosim simulation="$ROOT/build/cosim/selftest_cosim.so" delay=50p
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++                            t_rise=50p t_fall=50p)
+
+abridge_in [lclk test_mode a0 low5_a low4_a low3_a low2_a low1_a low0_a
++           high5_a high4_a high3_a high2_a high1_a high0_a]
++          [lclk_d test_mode_d a0_d low5 low4 low3 low2 low1 low0
++           high5 high4 high3 high2 high1 high0] to_digital
+aselftest [lclk_d test_mode_d a0_d low5 low4 low3 low2 low1 low0
++          high5 high4 high3 high2 high1 high0]
++         [ring_run_d count5 count4 count3 count2 count1 count0 pass_d] selftest
+abridge_out [ring_run_d count5 count4 count3 count2 count1 count0 pass_d]
++           [ring_run_l st_count5 st_count4 st_count3 st_count2 st_count1 st_count0
++            st_pass] to_analog
+
+* the logic's output driver into the receiver
+xdrive ring_run ring_run_l supply 0 sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.tran 20p {tend}
+.csparam tper={tper}
+.csparam tsweep={tsweep}
+.csparam sweeps={sweeps}
+.csparam first={first}
+.csparam supply_level={vdd}
+
+.control
+set num_threads=1
+save v(ring_run) v(xtalro.t0) v(st_pass) v(st_count5) v(st_count4) v(st_count3) v(st_count2) v(st_count1) v(st_count0)
+run
+
+let half = supply_level / 2
+
+* ring frequency while ring_run is high
+meas tran run_on  when v(ring_run)=$&half rise=1 > /dev/null
+meas tran run_off when v(ring_run)=$&half fall=1 > /dev/null
+meas tran tap_a when v(xtalro.t0)=$&half rise=3 from=$&run_on > /dev/null
+meas tran tap_b when v(xtalro.t0)=$&half rise=9 from=$&run_on > /dev/null
+let ring_period = (tap_b - tap_a) / 6
+let run_periods = (run_off - run_on) / tper
+
+* count, read once the window sweep starts
+let count = 0
+let place = 5
+foreach bit st_count5 st_count4 st_count3 st_count2 st_count1 st_count0
+  meas tran level find v($bit) at=$&tsweep > /dev/null
+  let count = count + (level > half) * 2^place
+  let place = place - 1
+end
+let count_error = abs(count - 4 * tper / ring_period)
+
+* pass flag at the end of every window step
+let flag_errors = 0
+let step = 0
+while step < sweeps
+  let low = first + step
+  let at = tsweep + (step + 1) * tper - 0.5n
+  meas tran flag find v(st_pass) at=$&at > /dev/null
+  let expected = (count >= low) * (count <= low + 2)
+  let flag_errors = flag_errors + abs((flag > half) - expected)
+  let step = step + 1
+end
+
+print run_periods count count_error flag_errors
+.endc

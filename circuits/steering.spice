@@ -1,0 +1,131 @@
+* ==============================================================================
+* steering.spice  Clock input, synchroniser and bank clock token
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Schmitt input
+* ------------------------------------------------------------------------------
+
+.subckt steering_schmitt in out vdd vss
+xp1  pm  in  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ stack, upper trip near 0.7 V
+xp2  sb  in  pm  vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xn2  sb  in  nm  vss sg13_lv_nmos w=0.4u  l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u   $ stack, lower trip near 0.5 V
+xn1  nm  in  vss vss sg13_lv_nmos w=0.4u  l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xpf  pm  sb  vss vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ hysteresis feedback
+xnf  nm  sb  vdd vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ hysteresis feedback
+xpo  out sb  vdd vdd sg13_lv_pmos w=0.8u  l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u   $ drives the latch and its neighbours
+xno  out sb  vss vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+.ends steering_schmitt
+
+* ------------------------------------------------------------------------------
+* Delay D
+* ------------------------------------------------------------------------------
+
+* Long-channel inverters give D with few devices and little switched charge.
+.subckt steering_delay in out vdd vss
+xp1  d1  in  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ long channel sets D
+xn1  d1  in  vss vss sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xp2  d2  d1  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn2  d2  d1  vss vss sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xp3  d3  d2  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn3  d3  d2  vss vss sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xp4  d4  d3  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn4  d4  d3  vss vss sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xp5  d5  d4  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn5  d5  d4  vss vss sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xp6  out d5  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ sharp output edge
+xn6  out d5  vss vss sg13_lv_nmos w=0.4u  l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+.ends steering_delay
+
+* ------------------------------------------------------------------------------
+* Ring start replica
+* ------------------------------------------------------------------------------
+
+* Copies of the ring's stage and tap inverter, so that every bank clock passes
+* the same gates as the ring's first transition does on its way to a sampler.
+.subckt steering_stage a b y vdd vss
+xpa  y a vdd vdd sg13_lv_pmos w=1.7u  l=0.13u ng=2 ad=0.323p as=0.578p pd=2.46u ps=4.76u   $ copy of the ring stage
+xpb  y b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xna  y a m   vss sg13_lv_nmos w=1.4u  l=0.13u ng=2 ad=0.266p as=0.476p pd=2.16u ps=4.16u
+xnb  m b vss vss sg13_lv_nmos w=2.8u  l=0.13u ng=2 ad=0.532p as=0.952p pd=3.56u ps=6.96u
+.ends steering_stage
+
+.subckt steering_tap a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ copy of the ring's tap inverter
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends steering_tap
+
+* Enable gate, ring gate, stage 0 and tap 0, each with the load it has in the
+* channel. The ring gate is entered on B1 with A1 low, as at a start. Two tap
+* inverters add the delay by which the samplers decide ahead of their clock's
+* mid-supply crossing, about 60 ps at typical.
+.subckt steering_path in out vdd vss
+xen   en   in  vdd  vss  vdd vss sg13g2_a21o_1
+xgate gate vss vdd  en   vdd vss sg13g2_a21o_1
+xap1  gate ap1  vdd vss steering_tap
+xap2  ap1  ap2  vdd vss steering_tap
+xst   vdd  ap2  node vdd vss steering_stage
+xnext node vdd nc1  vdd vss steering_stage
+xtap  node out  vdd vss steering_tap
+.ends steering_path
+
+* ------------------------------------------------------------------------------
+* Steering
+* ------------------------------------------------------------------------------
+
+.subckt steering clk start_n test_mode clk_a clk_b valid rearm_b b_done lclk
++ vdd vss
+
+* Clock input and the start latch's replica, two NAND gates. The dummy gates
+* copy the hit input's other loads. Besides D, the latch drives its hold gate
+* and an inverter, matched here by a dummy gate and the synchroniser's clock.
+xin    clk    clk_s  vdd vss steering_schmitt
+xsinv  nc6    clk_s  vdd vss sg13g2_inv_1
+xset   set_n  clk_s  vdd   vdd vss sg13g2_nand2_1
+xlatch clk_l  set_n  vdd   vdd vss sg13g2_nand2_1
+xlhold nc2    clk_l  vdd   vdd vss sg13g2_nand2_1
+
+* delay D, which runs every period
+xdelay clk_l  clk_d  vdd vss steering_delay
+
+* synchroniser, taking the inverted start
+xsync  nc5    sync   clk_l start_n vdd vdd vss sg13g2_dfrbp_1
+
+* Token clock, gated while the token is idle. busy changes only while clk_d is
+* low (from the synchroniser) or well into its high half (from the token), so
+* a plain AND gate gives no runt.
+xany   any    ta     tb    tc    vdd vss sg13g2_or3_1
+xbusy  busy   sync   any   vdd vss sg13g2_or2_1
+xtgate tclk   clk_d  busy  vdd vss sg13g2_and2_1
+xpath  tclk   tclk_r vdd vss steering_path
+
+* Token, re-arming the channel from its third stage. Its clock is buffered
+* after the replica, so that the replica's tap sees a tap's load and the bank
+* enables change only after the bank clock gates have closed.
+xtbuf0 tclk_n tclk_r vdd vss sg13g2_inv_1
+xtbuf1 tok_clk tclk_n vdd vss sg13g2_inv_2
+xta    ta     nc8    tok_clk sync rearm_b vdd vss sg13g2_dfrbp_1
+xtb    tb     nc9    tok_clk ta   rearm_b vdd vss sg13g2_dfrbp_1
+xtc    tc     rearm_b tok_clk tb  vdd     vdd vss sg13g2_dfrbp_1
+
+* bank clocks
+xena   en_a   ta     sync  vdd vss sg13g2_nor2b_1
+xenb   en_b   tb     ta    vdd vss sg13g2_nor2b_1
+xga    clk_a  tclk_r en_a  vdd vss sg13g2_lgcp_1
+xgb    clk_b  tclk_r en_b  vdd vss sg13g2_lgcp_1
+
+* stamps held until the pixel takes them
+xheld  held   tb     tc    vdd vss sg13g2_or2_1
+xvalid valid  held   vdd vss sg13g2_buf_2
+
+* Bank B done, a delay D after its token stage so that the ring stops well
+* after bank B has sampled. It follows held, not tb, so that it falls only
+* after re-arm has stopped the ring.
+xbdone held   b_done vdd vss steering_delay
+
+* Logic clock. A plain AND gate can pass a runt pulse when test_mode changes
+* while clk_d is high. The logic is reset at once by test_mode low and leaves
+* reset through two flip-flops, so such a runt reaches only its reset
+* synchroniser.
+xlgate lclk   clk_d  test_mode vdd vss sg13g2_and2_1
+.ends steering

@@ -1,0 +1,155 @@
+.. ============================================================================
+.. design_review.rst  Review of the channel architecture and its coverage
+.. ============================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The architecture was reviewed before design work by reviewers who had only
+the specification and the plan. Each finding below was worked through as a
+concrete failing case, and the plan was changed before any circuit was drawn.
+The table gives the case, its severity, the fix and the test or run that
+covers it. A run that is not built yet is named as the part that will cover
+the finding, and that part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The counter and TOT latch were cleared only at re-arm, so a power-up
+       state or the state left by a self-test decodes the first hit about
+       20 ns wrong, and a TOT latch powered up set never clocks bank T.
+     - high
+     - The counter and TOT latch are cleared by level while the start latch
+       is clear (the counter also only outside test mode, see case S2).
+     - Channel bench: the start latch, the TOT latch and counter chain A are
+       forced set at the end of the supply ramp, and the first hit must be
+       good (function rows). The run of a hit straight after a self-test is
+       not built yet.
+   * - 2
+     - A code of 62c + p assumes both counter chains step at phase 0, so 38
+       of 62 phases decode 62 LSB high, and bank T resolves no even phase
+       grid.
+     - high
+     - N = 62 (c_X - [p >= e_X]) + p with design constants e_A and e_B, the
+       chain read farthest from its step, and bank T through a table of 32
+       interval centres.
+     - Decoder tests over all 62 phases with both chains and over the bank T
+       table. The model's code-reversal sweep is not built yet.
+   * - 3
+     - The calibration rounds the bin to a whole code difference, which
+       alone gives 0.54 LSB rms at f = 0.5, so a 0.3 LSB latency drift
+       breaks the 0.6 LSB row.
+     - high
+     - The budget holds 0.54 LSB for rounding and 0.15 LSB each for latency
+       residue and for DNL with noise. The stretch row is reachable only
+       where f lies far from 0.5.
+     - Decoder test on synthetic stamps at f = 0 and f = 0.5. The supply
+       sweep at typical that finds the worst f is not built yet.
+   * - 4
+     - Hits 1.05 ns apart are 20 bins of 52.5 ps, so all six sit at one
+       point within the bin and the TOA rms can read anywhere from 0 to 1 LSB.
+     - high
+     - Hits at 0.277, 1.325, 2.375, 3.463, 4.526 and 5.590 ns after an edge.
+     - Stimulus test of the largest gap for bins from 20 to 65 ps. It fails
+       between 20.1 and 22.2 ps (gaps up to 0.69 bin) and stays in as a
+       listed miss, because no set of six delays meets 0.6 over that range.
+   * - 5
+     - A TOA constant fitted at typical hides 1 to 4 LSB of unmatched
+       latency between the clock and hit paths.
+     - high
+     - No TOA constant. Every element of each path has a replica on the
+       other, each with its load.
+     - Channel bench, which prints the mean TOA error beside its rms. The
+       other corners and the crossings outside CI are not run yet.
+   * - 6
+     - Sampler aperture spread and the difference between rising and
+       falling apertures break DNL at the fast corner, and a model with one
+       offset per sampler cannot see it.
+     - high
+     - Aperture sigma of 1 ps or less and rising to falling difference of
+       0.1 bin or less at fast, through the clocked devices and a sharp bank
+       clock.
+     - The sampler bench (benches/tspc.sp). The model with separate rising
+       and falling apertures and its planted fault are not built yet.
+   * - 7
+     - A NAND2 loaded with three samplers and the counter gives a 90 to
+       150 ps bin.
+     - high
+     - Each ring node carries only the next stage and one tap inverter, the
+       stage is a custom NAND2, and the tap inverter drives the samplers and
+       dummies.
+     - Ring bench at every corner and at slow at both temperature ends.
+   * - 8
+     - Quiescent power was under-counted, and thirty logic flip-flops
+       clocked in reset cost about 125 uW that a co-simulated logic cannot
+       show.
+     - high
+     - The token is clocked only while set or busy, and the logic's clock
+       is stopped outside test mode by a clock gate in the steering.
+     - The power row of the channel bench, with the logic's gate in the
+       circuit.
+   * - 9
+     - With 200 ps for the synchroniser and a 30 ps time constant, about
+       6e-6 of hits give a late bank A clock that decodes as good.
+     - medium
+     - D is at least 15 time constants plus the token's set-up at slow and
+       cold (546 ps there in the schematic).
+     - The bisection run at slow and cold is not built yet.
+   * - 10
+     - The channel run would exceed the default time-out, and CI was
+       under-counted.
+     - high
+     - Channel and self-test benches carry their own minutes, and each
+       bench's CPU time is recorded in the README.
+     - The measured CPU times in the README.
+
+2. Second review
+----------------
+
+A second reading of the plan found the cases below. Each was checked against
+the circuits as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Sampler outputs float between hits, drift through mid-supply by
+       leakage and make the gates they drive conduct. A short channel run
+       cannot see it.
+     - high
+     - Every sampler has a weak keeper on the node that is undriven while
+       the bank clock idles low, so every held node is static.
+     - The sampler hold deck, which starts the held node at mid-supply.
+   * - S2
+     - Clearing the counter when ring_run falls can cut the last a0 pulse
+       to a runt, which some flip-flops of the edge counter take and others
+       do not.
+     - high
+     - The counter is cleared only while test_mode is low and the start
+       latch is clear, and the ring's gate can fall only in the half period
+       where node 0 is high, so a stop sends no runt into the counter.
+     - Self-test bench (count and flag rows).
+   * - S3
+     - A hit still high at re-arm is read out with the previous hit's TOT,
+       and no port shows that bank T did not fire.
+     - medium
+     - The TOT latch, set by bank T's own edge and cleared at re-arm, is the
+       output tot_valid, and the decoder marks the TOT bad when it is low.
+     - Decoder test of tot_valid low. A channel run with a 25 ns hit is not
+       built yet.

@@ -1,0 +1,282 @@
+# ==============================================================================
+# channel.py  Channel bench figures from the deck's measurements
+# ==============================================================================
+
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+
+from .constants import COUNT_BITS, DESIGN, STAGES, TOT_TAPS
+from .decoder import Stamp, decode_stamp, format_stamp
+
+HITS          = 6
+HIT_RATE_HZ   = 1e6
+TOA_LIMIT_LSB = 2.0
+TOT_LIMIT_PS  = 300.0
+
+# Outputs within this share of the supply from mid-rail count as unresolved.
+UNRESOLVED = 0.2
+
+
+class ChannelError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def _ports():
+    ports = [f"toa_tap{i}" for i in range(STAGES)] + [f"toa_count{i}" for i in range(COUNT_BITS)]
+    ports += [f"cal_tap{i}" for i in range(STAGES)] + [f"cal_count{i}" for i in range(COUNT_BITS)]
+    ports += [f"tot_tap{i}" for i in range(TOT_TAPS)] + [f"tot_count{i}" for i in range(COUNT_BITS)]
+    return ports + ["valid", "tot_valid"]
+
+
+PORTS = _ports()
+
+
+@dataclass
+class HitRecord:
+    index:  int
+    rise:   float
+    fall:   float
+    edge:   float
+    take:   float
+    energy: float
+    start:  float
+    end:    float
+    levels: dict = field(default_factory=dict)
+
+
+@dataclass
+class Record:
+    half:        float = None
+    ramp_end:    float = None
+    armed:       float = None
+    start_left:  float = None
+    idle:        tuple = None
+    hits:        dict = field(default_factory=dict)
+
+
+def _number(word, where):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ChannelError(f"{where}: {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ChannelError(f"{where}: {word!r} is not finite")
+    return value
+
+
+def _pairs(words, names, where):
+    if len(words) != 2 * len(names) or words[0::2] != list(names):
+        raise ChannelError(f"{where}: expected {' '.join(n + ' VALUE' for n in names)}")
+    return [_number(word, where) for word in words[1::2]]
+
+
+def parse(text, source="<text>"):
+    record = Record()
+    for number, line in enumerate(text.splitlines(), start=1):
+        where = f"{source}:{number}"
+        words = line.split()
+        if not words:
+            continue
+        kind = words[0]
+
+        if kind == "vdd" and len(words) == 2:
+            record.half = _number(words[1], where)
+        elif kind == "armed":
+            record.armed, record.ramp_end, record.start_left = _pairs(
+                words[1:], ("at", "ramp", "start"), where)
+        elif kind == "idle" and len(words) == 4:
+            record.idle = tuple(_number(word, where) for word in words[1:])
+        elif kind == "hit" and len(words) == 14:
+            index = int(_number(words[1], where))
+            values = _pairs(words[2:10], ("rise", "fall", "edge", "take"), where)
+            energy = _pairs(words[10:12], ("energy",), where)[0]
+            start, end = (_number(word, where) for word in words[12:14])
+            if index in record.hits:
+                raise ChannelError(f"{where}: hit {index} given twice")
+            record.hits[index] = HitRecord(index, *values, energy, start, end)
+        elif kind == "level" and len(words) == 4:
+            index = int(_number(words[1], where))
+            if index not in record.hits:
+                raise ChannelError(f"{where}: level for hit {index} before its times")
+            if words[2] not in PORTS:
+                raise ChannelError(f"{where}: unknown port {words[2]!r}")
+            if words[2] in record.hits[index].levels:
+                raise ChannelError(f"{where}: {words[2]} of hit {index} given twice")
+            record.hits[index].levels[words[2]] = _number(words[3], where)
+        else:
+            raise ChannelError(f"{where}: cannot read {line.strip()!r}")
+
+    for name in ("half", "armed", "idle"):
+        if getattr(record, name) is None:
+            raise ChannelError(f"{source}: no '{name}' line")
+    if not record.half > 0:
+        raise ChannelError(f"{source}: supply not positive")
+    if sorted(record.hits) != list(range(HITS)):
+        raise ChannelError(f"{source}: hits {sorted(record.hits)} found, expected 0 to {HITS - 1}")
+    for hit in record.hits.values():
+        missing = [port for port in PORTS if port not in hit.levels]
+        if missing:
+            raise ChannelError(f"{source}: hit {hit.index} lacks {missing[0]} and {len(missing) - 1} more ports")
+    return record
+
+
+# ------------------------------------------------------------------------------
+# Stamps
+# ------------------------------------------------------------------------------
+
+def _bits(levels, names, half):
+    bits = []
+    unresolved = []
+    for name in names:
+        level = levels[name]
+        bits.append(1 if level > half else 0)
+        if abs(level - half) < UNRESOLVED * 2 * half:
+            unresolved.append(name)
+    return tuple(bits), unresolved
+
+
+def stamp(hit, half):
+    def bank(name, taps):
+        tap_bits, left = _bits(hit.levels, [f"{name}_tap{i}" for i in range(taps)], half)
+        count_bits, more = _bits(hit.levels, [f"{name}_count{i}" for i in range(COUNT_BITS)], half)
+        return tap_bits, count_bits, left + more
+
+    toa_taps, toa_count, unresolved = bank("toa", STAGES)
+    cal_taps, cal_count, more = bank("cal", STAGES)
+    unresolved += more
+    tot_taps, tot_count, more = bank("tot", TOT_TAPS)
+    unresolved += more
+    flags, more = _bits(hit.levels, ["valid", "tot_valid"], half)
+    unresolved += more
+    return Stamp(hit.index, toa_taps, toa_count, cal_taps, cal_count, tot_taps,
+                 tot_count, flags[0], flags[1]), unresolved
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+@dataclass
+class HitResult:
+    index:      int
+    toa_true:   float
+    tot_true:   float
+    toa:        object
+    tot:        object
+    bin:        object
+    toa_error:  object
+    tot_error:  object
+    reasons:    list
+
+
+def evaluate(record, design=DESIGN):
+    results = []
+    for index in range(HITS):
+        hit = record.hits[index]
+        decoded, unresolved = stamp(hit, record.half)
+        result = decode_stamp(decoded, design)
+        toa_true = (hit.edge - hit.rise) * 1e12
+        tot_true = (hit.fall - hit.rise) * 1e12
+
+        reasons = list(result.flags)
+        if unresolved:
+            reasons.append("unresolved " + ",".join(unresolved))
+        toa_error = tot_error = None
+        if result.hit_ok:
+            toa_error = (result.toa_ps - toa_true) / result.bin_ps
+            if abs(toa_error) > TOA_LIMIT_LSB:
+                reasons.append("toa_off")
+        if result.tot_ok:
+            tot_error = result.tot_ps - tot_true
+            if abs(tot_error) > TOT_LIMIT_PS:
+                reasons.append("tot_off")
+        results.append(HitResult(index, toa_true, tot_true, result.toa_ps,
+                                 result.tot_ps, result.bin_ps, toa_error,
+                                 tot_error, reasons))
+    return results
+
+
+def _rms(values):
+    return math.sqrt(sum(value * value for value in values) / len(values))
+
+
+def figures(record, results):
+    toa_errors = [result.toa_error for result in results if result.toa_error is not None]
+    tot_errors = [result.tot_error for result in results if result.tot_error is not None]
+
+    start, end, energy = record.idle
+    if not end > start:
+        raise ChannelError("idle window is empty")
+    quiescent_w = energy / (end - start)
+    hit_energy = [hit.energy - quiescent_w * (hit.end - hit.start)
+                  for hit in record.hits.values()]
+    power_w = quiescent_w + sum(hit_energy) / len(hit_energy) * HIT_RATE_HZ
+
+    values = {
+        "bad_hits":      sum(1 for result in results if result.reasons),
+        "armed_ns":      (record.armed - record.ramp_end) * 1e9,
+        "power_mw":      power_w * 1e3,
+        "quiescent_uw":  quiescent_w * 1e6,
+        "hit_energy_pj": sum(hit_energy) / len(hit_energy) * 1e12,
+    }
+    if toa_errors:
+        values["toa_rms_lsb"] = _rms(toa_errors)
+        values["toa_mean_lsb"] = sum(toa_errors) / len(toa_errors)
+    if tot_errors:
+        values["tot_rms_ps"] = _rms(tot_errors)
+        values["tot_mean_ps"] = sum(tot_errors) / len(tot_errors)
+    if record.start_left > record.half:
+        values["bad_hits"] += 1
+    return values
+
+
+def _show(value, digits=1):
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def report(results):
+    lines = ["hit   toa true   toa decoded   error    tot true   tot decoded   error    bin    flags",
+             "        ps          ps         LSB        ps          ps          ps      ps"]
+    for result in results:
+        lines.append(f"{result.index:>3}  {result.toa_true:9.1f}  {_show(result.toa):>11}  "
+                     f"{_show(result.toa_error, 2):>7}  {result.tot_true:9.1f}  "
+                     f"{_show(result.tot):>11}  {_show(result.tot_error):>7}  "
+                     f"{_show(result.bin, 2):>6}    {' '.join(result.reasons) or 'ok'}")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "channel.txt")
+    try:
+        with open(path, encoding="ascii") as handle:
+            record = parse(handle.read(), path)
+    except (OSError, ChannelError) as error:
+        print(f"channel: {error}", file=sys.stderr)
+        return 1
+
+    results = evaluate(record)
+    with open(os.path.join(folder, "stamps.txt"), "w", encoding="ascii") as handle:
+        for index in range(HITS):
+            decoded, _ = stamp(record.hits[index], record.half)
+            handle.write(format_stamp(decoded) + "\n")
+
+    print(report(results))
+    for name, value in figures(record, results).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
