@@ -27,7 +27,7 @@ test: cosim
 # TOA and TOT from the decoder's report in the run log.
 channel:
 	$(SIGNOFF) sim $(CONFIG) channel --corner typical
-	@sed -n '/^hit   toa true/,/^bad_hits/p' build/signoff/talro.sim.channel/spec/channel/typical/run.log
+	@sed -n '/^hit   toa true/,/^bad_hits/p' build/signoff/talro.sim.channel/spec/channel/typical/post.log
 
 signoff: cosim
 	for config in signoff/*.toml; do \

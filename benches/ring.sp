@@ -8,7 +8,9 @@ TALRO ring bins with the counter and banks as load
 .include $ROOT/circuits/talro.spice
 
 .param tramp = 2n
-.param tstart = 3n
+* The stopped ring settles after the ramp as a pulse running down its stages;
+* at slow and cold it can take over 1 ns, so the start waits 4 ns.
+.param tstart = 6n
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
@@ -158,7 +160,7 @@ xwire_tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 + t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 0 talro_wire_tap
 xwire_count a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 0 talro_wire_count
 
-.tran 2p {tstart + 140*80p}
+.tran 4p {tstart + 140*80p}
 .csparam tstart={tstart}
 .csparam supply_level={vdd}
 

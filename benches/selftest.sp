@@ -243,7 +243,7 @@ let count = 0
 let place = 5
 foreach bit st_count5 st_count4 st_count3 st_count2 st_count1 st_count0
   meas tran level find v($bit) at=$&tsweep > /dev/null
-  let count = count + (level > half) * 2^place
+  let count = count + (level gt half) * 2^place
   let place = place - 1
 end
 let count_error = abs(count - 4 * tper / ring_period)
@@ -255,8 +255,8 @@ while step < sweeps
   let low = first + step
   let at = tsweep + (step + 1) * tper - 0.5n
   meas tran flag find v(st_pass) at=$&at > /dev/null
-  let expected = (count >= low) * (count <= low + 2)
-  let flag_errors = flag_errors + abs((flag > half) - expected)
+  let expected = (count ge low) * (count le low + 2)
+  let flag_errors = flag_errors + abs((flag gt half) - expected)
   let step = step + 1
 end
 

@@ -56,15 +56,17 @@ xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends steering_tap
 
 * Enable gate, ring gate, stage 0 and tap 0, each with the load it has in the
-* channel. The ring gate is entered on B1 with A1 low, as at a start. Two tap
-* inverters add the delay by which the samplers decide ahead of their clock's
-* mid-supply crossing, about 60 ps at typical.
+* channel. The ring gate is entered on B1 with A1 low, as at a start. With the
+* replica alone, the bank clock reached the samplers about 26 ps ahead of the
+* ring's first transition (channel bench at typical, schematic), so the gate
+* node carries one more stage input and one tap input, which delay it by that
+* much at typical and track it over the corners as gate delays do.
 .subckt steering_path in out vdd vss
 xen   en   in  vdd  vss  vdd vss sg13g2_a21o_1
 xgate gate vss vdd  en   vdd vss sg13g2_a21o_1
-xap1  gate ap1  vdd vss steering_tap
-xap2  ap1  ap2  vdd vss steering_tap
-xst   vdd  ap2  node vdd vss steering_stage
+xlst  vdd  gate nc2  vdd vss steering_stage   $ load, 21 ps at typical
+xltap gate nc3  vdd vss steering_tap          $ load, 6 ps at typical
+xst   vdd  gate node vdd vss steering_stage
 xnext node vdd nc1  vdd vss steering_stage
 xtap  node out  vdd vss steering_tap
 .ends steering_path

@@ -68,9 +68,12 @@ the finding, and that part stands in signoff/pending.
        latency between the clock and hit paths.
      - high
      - No TOA constant. Every element of each path has a replica on the
-       other, each with its load.
-     - Channel bench, which prints the mean TOA error beside its rms. The
-       other corners and the crossings outside CI are not run yet.
+       other, each with its load. What the replicas left, 26 ps at typical,
+       is made up by two gate loads on the clock path's copy of the ring
+       gate, which scale with the corners as gate delays do.
+     - Channel bench, which prints the mean TOA error beside its rms:
+       -0.01 LSB at typical and +0.54 LSB at slow (schematic). The crossings
+       outside CI are not run yet.
    * - 6
      - Sampler aperture spread and the difference between rising and
        falling apertures break DNL at the fast corner, and a model with one
@@ -135,7 +138,10 @@ the circuits as built.
      - high
      - Every sampler has a weak keeper on the node that is undriven while
        the bank clock idles low, so every held node is static.
-     - The sampler hold deck, which starts the held node at mid-supply.
+     - The sampler hold bench, which starts the held nodes at mid-supply
+       with the clock idle low: 29 nW for the channel's samplers at typical
+       (schematic), under the project's goal of 1000 nW in
+       signoff/talro.toml.
    * - S2
      - Clearing the counter when ring_run falls can cut the last a0 pulse
        to a runt, which some flip-flops of the edge counter take and others
@@ -144,12 +150,16 @@ the circuits as built.
      - The counter is cleared only while test_mode is low and the start
        latch is clear, and the ring's gate can fall only in the half period
        where node 0 is high, so a stop sends no runt into the counter.
-     - Self-test bench (count and flag rows).
+     - Self-test bench (count and flag rows), met at typical (schematic).
+       The bench co-simulates the logic, so it shows the counter kept but
+       cannot show a runt in the synthesised counter.
    * - S3
      - A hit still high at re-arm is read out with the previous hit's TOT,
        and no port shows that bank T did not fire.
      - medium
-     - The TOT latch, set by bank T's own edge and cleared at re-arm, is the
-       output tot_valid, and the decoder marks the TOT bad when it is low.
-     - Decoder test of tot_valid low. A channel run with a 25 ns hit is not
-       built yet.
+     - The TOT latch, which launches bank T's clock and is cleared only at
+       re-arm, drives the output tot_valid, and the decoder marks the TOT
+       bad when it is low.
+     - Decoder test of tot_valid low, and the long-hit bench: a 25 ns hit
+       rising 200 ps before a clock edge, between a 5 ns and a 3 ns hit,
+       with the project's goal of no wrong hit. Met at typical (schematic).

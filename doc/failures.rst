@@ -52,3 +52,80 @@ The first delay line of five inverters with 0.5 um channels gave 880 ps at
 typical and 1.1 ns at slow and cold (Schmitt and delay probe in plain
 ngspice). With 0.25 um channels it gives 370 ps typical, 546 ps slow and cold
 and 236 ps fast, which meets the synchroniser's 350 ps at slow and cold.
+
+5. Channel without supply in the bench
+--------------------------------------
+
+The first channel run showed no activity at all. ngspice's parameter
+substitution renamed the node vdd to "{vdd}" on the channel's instance line,
+which carries 118 nodes, because vdd is also the supply parameter. A probe
+found the renaming from about 99 nodes on one instance line. The channel decks
+name the supply net supply, and the blocks keep vdd as their port name.
+
+6. Next hit lost at re-arm
+--------------------------
+
+With re-arm from a fourth token stage, the channel was armed again only
+180 ps before the second bench hit at typical (channel probe, two hits), and
+later at the slow corner. Re-arm now comes from the third stage, one clock
+period after bank B, and a TOT latch held until that stage clears keeps
+tot_valid for the pixel's read-out, so the channel is armed about one clock
+period before the next hit.
+
+7. Latch replica costing 17 uW
+------------------------------
+
+The clock-side replica of the start flip-flop was a flip-flop cleared after
+every falling clock edge. A steering probe at typical gave 16.7 uW for it
+alone, out of 41.6 uW of quiescent power. The start latch is now a set-reset
+latch of two NAND gates behind a ready latch, so its replica is two NAND
+gates, and the token clock gate is a plain AND gate. The same probe then gave
+22 uW for the whole clock side.
+
+8. Clock path later than the hit path
+-------------------------------------
+
+The first channel runs decoded the TOA 1.2 to 2.1 LSB late, and a latency
+probe of one hit at typical gave the bank clock 161 ps later than tap 0, with
+the samplers deciding about 64 ps before their clock's mid-supply crossing.
+The buffer replica had two stages where the bank buffer has four, the replica
+of tap 0 carried the token's five clock pins, and the Schmitt and latch
+outputs had different loads on the two sides. The replica buffer now copies
+the bank buffer with a dummy load, the token clock has its own buffer, and
+dummy gates balance the other loads.
+
+9. TOA decoded 1.3 LSB late
+---------------------------
+
+After the fixes of note 8, the channel bench at typical still decoded every
+TOA late, by 1.04 to 1.87 LSB and 1.32 LSB on average (schematic). The clock
+path then held two tap inverters, about 68 ps at typical, for the time by
+which the samplers were thought to decide ahead of their clock's mid-supply
+crossing. That estimate was about 42 ps too large. The two inverters are
+gone, and the ring gate's copy on the clock path carries one more stage input
+and one tap input as load instead, which add about 26 ps at typical (probe of
+the replica path at typical, slow and fast, schematic).
+
+10. Only even phases at the slow corner (open)
+----------------------------------------------
+
+The channel bench at slow decoded all twelve TOA and calibration phases of its
+six hits as even, and gave code differences of 124 and 126 but never 125,
+with one hit 2.04 LSB off and 1.27 LSB rms (schematic). At typical four of the
+twelve phases were odd. A sampler takes a rising tap later than a falling one
+(10 ps at typical and 28 ps at slow in the sampler bench, schematic), and in
+the bank at slow the difference comes near one 50 ps bin, so every other bin
+is nearly empty. The fix, evening the sampler's rising and falling apertures
+at the slow corner, is not made yet; the rows it breaks stand in
+signoff/pending.
+
+11. Ring bins read across a power-up pulse
+------------------------------------------
+
+The ring bench's mismatch runs at slow gave bin ratios from -30 to 63 in 13 of
+20 samples, where the run without mismatch gave 0.974 to 1.026. The bench
+started the ring 1 ns after its supply ramp. At slow and cold, the stopped
+ring still carried a power-up pulse through taps 14 to 30 at that time
+(sample 7 at -20 C, waveform of the bench's own deck), so some taps counted
+two extra crossings and the bins were taken across two ring periods. The
+start now waits 4 ns after the ramp.

@@ -48,6 +48,7 @@ class HitRecord:
     start:  float
     end:    float
     levels: dict = field(default_factory=dict)
+    rearm:  float = None
 
 
 @dataclass
@@ -76,7 +77,7 @@ def _pairs(words, names, where):
     return [_number(word, where) for word in words[1::2]]
 
 
-def parse(text, source="<text>"):
+def parse(text, source="<text>", hits=HITS, startup=True):
     record = Record()
     for number, line in enumerate(text.splitlines(), start=1):
         where = f"{source}:{number}"
@@ -100,6 +101,13 @@ def parse(text, source="<text>"):
             if index in record.hits:
                 raise ChannelError(f"{where}: hit {index} given twice")
             record.hits[index] = HitRecord(index, *values, energy, start, end)
+        elif kind == "rearm" and len(words) == 3:
+            index = int(_number(words[1], where))
+            if index not in record.hits:
+                raise ChannelError(f"{where}: re-arm for hit {index} before its times")
+            if record.hits[index].rearm is not None:
+                raise ChannelError(f"{where}: re-arm of hit {index} given twice")
+            record.hits[index].rearm = _number(words[2], where)
         elif kind == "level" and len(words) == 4:
             index = int(_number(words[1], where))
             if index not in record.hits:
@@ -112,13 +120,13 @@ def parse(text, source="<text>"):
         else:
             raise ChannelError(f"{where}: cannot read {line.strip()!r}")
 
-    for name in ("half", "armed", "idle"):
+    for name in ("half", "armed", "idle") if startup else ("half",):
         if getattr(record, name) is None:
             raise ChannelError(f"{source}: no '{name}' line")
     if not record.half > 0:
         raise ChannelError(f"{source}: supply not positive")
-    if sorted(record.hits) != list(range(HITS)):
-        raise ChannelError(f"{source}: hits {sorted(record.hits)} found, expected 0 to {HITS - 1}")
+    if sorted(record.hits) != list(range(hits)):
+        raise ChannelError(f"{source}: hits {sorted(record.hits)} found, expected 0 to {hits - 1}")
     for hit in record.hits.values():
         missing = [port for port in PORTS if port not in hit.levels]
         if missing:
@@ -177,7 +185,7 @@ class HitResult:
 
 def evaluate(record, design=DESIGN):
     results = []
-    for index in range(HITS):
+    for index in sorted(record.hits):
         hit = record.hits[index]
         decoded, unresolved = stamp(hit, record.half)
         result = decode_stamp(decoded, design)
@@ -255,20 +263,29 @@ def report(results):
 # Command line
 # ------------------------------------------------------------------------------
 
-def main(argv=None):
+def run_folder(argv):
+    # The bench's run folder: the first argument, or the one signoff names.
     argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "channel.txt")
+    return argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+
+
+def read_record(folder, name, **options):
+    path = os.path.join(folder, name)
+    with open(path, encoding="ascii") as handle:
+        return parse(handle.read(), path, **options)
+
+
+def main(argv=None):
+    folder = run_folder(argv)
     try:
-        with open(path, encoding="ascii") as handle:
-            record = parse(handle.read(), path)
+        record = read_record(folder, "channel.txt")
     except (OSError, ChannelError) as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1
 
     results = evaluate(record)
     with open(os.path.join(folder, "stamps.txt"), "w", encoding="ascii") as handle:
-        for index in range(HITS):
+        for index in sorted(record.hits):
             decoded, _ = stamp(record.hits[index], record.half)
             handle.write(format_stamp(decoded) + "\n")
 

@@ -25,7 +25,7 @@ COUNT_BITS = 2 * CHAIN_BITS
 T_PS = 6250
 E_A  = 17
 E_B  = 50
-K_T  = -2.66
+K_T  = -1.33
 
 
 @dataclass(frozen=True)

@@ -1,0 +1,113 @@
+# ==============================================================================
+# test_long_hit.py  Long-hit bench figures from known measurements
+# ==============================================================================
+
+import io
+import os
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+from talro import long_hit
+from talro.channel import ChannelError, parse
+from tests.synthetic import SyntheticRing
+from tests.test_channel import DESIGN, SUPPLY, _levels
+
+# (TOA ps, width ps, re-arm after the rise in ns, tot_valid, TOT stamp width ps)
+GOOD = [(4950.0, 5000.0, 18.7, 1, 5000.0),
+        (200.0, 25000.0, 13.8, 0, 5000.0),
+        (3150.0, 3000.0, 17.0, 1, 3000.0)]
+
+
+def bench_text(hits=GOOD, drop=None):
+    ring = SyntheticRing(30.0, DESIGN)
+    lines = [f"vdd {SUPPLY / 2}"]
+    for index, (toa, width, rearm_ns, tot_valid, tot_width) in enumerate(hits):
+        rise = 60e-9 + index * 36e-9
+        edge = rise + toa * 1e-12
+        lines.append(f"hit {index} rise {rise:.6e} fall {rise + width * 1e-12:.6e} "
+                     f"edge {edge:.6e} take {edge + 18.5e-9:.6e} energy 1.6e-11 "
+                     f"{rise - 1e-9:.6e} {rise + 30.25e-9:.6e}")
+        lines.append(f"rearm {index} {rise + rearm_ns * 1e-9:.6e}")
+        lines += _levels(index, ring.stamp(index, toa, tot_width, tot_valid=tot_valid))
+    if drop is not None:
+        lines = [line for line in lines if drop not in line]
+    return "\n".join(lines) + "\n"
+
+
+def wrong(text):
+    rows = long_hit.evaluate(parse(text, "bench", hits=3, startup=False), DESIGN)
+    return [row[0] for row in rows if row[3]]
+
+
+class KnownAnswer(unittest.TestCase):
+
+    def test_long_hit_with_tot_valid_low_is_right(self):
+        self.assertEqual(wrong(bench_text()), [])
+
+    def test_stale_tot_with_tot_valid_high_is_wrong(self):
+        # The long hit read out with bank T still holding hit 0's stamp.
+        hits = list(GOOD)
+        hits[1] = (200.0, 25000.0, 13.8, 1, 5000.0)
+        self.assertEqual(wrong(bench_text(hits)), [1])
+
+    def test_short_hit_with_tot_valid_low_is_wrong(self):
+        hits = list(GOOD)
+        hits[2] = (3150.0, 3000.0, 17.0, 0, 3000.0)
+        self.assertEqual(wrong(bench_text(hits)), [2])
+
+    def test_tot_twice_too_long_is_wrong(self):
+        hits = list(GOOD)
+        hits[0] = (4950.0, 5000.0, 18.7, 1, 10000.0)
+        self.assertEqual(wrong(bench_text(hits)), [0])
+
+    def test_toa_from_the_wrong_edge_is_wrong(self):
+        text = bench_text()
+        record = parse(text, "bench", hits=3, startup=False)
+        record.hits[2].edge += 6.25e-9
+        rows = long_hit.evaluate(record, DESIGN)
+        self.assertEqual([row[0] for row in rows if row[3]], [2])
+
+
+class BrokenInput(unittest.TestCase):
+
+    def test_missing_rearm(self):
+        with self.assertRaises(ChannelError):
+            wrong(bench_text(drop="rearm 1 "))
+
+    def test_rearm_after_read_out(self):
+        # A failed measure that kept an earlier value lies outside the hit.
+        hits = list(GOOD)
+        hits[1] = (200.0, 25000.0, 40.0, 0, 5000.0)
+        with self.assertRaises(ChannelError):
+            wrong(bench_text(hits))
+
+    def test_garbled_rearm(self):
+        with self.assertRaises(ChannelError):
+            wrong(bench_text().replace("rearm 2 ", "rearm 2 x", 1))
+
+    def test_missing_hit(self):
+        text = "\n".join(line for line in bench_text().splitlines()
+                         if not line.startswith(("hit 2", "level 2", "rearm 2")))
+        with self.assertRaises(ChannelError):
+            wrong(text)
+
+    def test_command_fails_without_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            error = io.StringIO()
+            with redirect_stderr(error), redirect_stdout(io.StringIO()):
+                self.assertEqual(long_hit.main([folder]), 1)
+            self.assertIn("long_hit.txt", error.getvalue())
+
+    def test_command_prints_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "long_hit.txt"), "w") as handle:
+                handle.write(bench_text())
+            output = io.StringIO()
+            with redirect_stdout(output):
+                self.assertEqual(long_hit.main([folder]), 0)
+            self.assertIn("wrong_hits = 0", output.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()

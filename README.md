@@ -33,7 +33,42 @@ The table below holds the figures measured so far. Every figure comes from the
 schematic with estimated wire loads, from the run named beside it. No block is
 drawn yet, so no figure is extracted, and the model is not built yet.
 
-RESULTS_TABLE
+| Row or figure | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| TOA bin, ring.bin_ps | at most 60 ps | 31.50 ps | 49.26 ps | 21.53 ps | ring bench, schematic |
+| smallest and largest bin over mean, no mismatch | | 0.945, 1.055 | 0.974, 1.026 | 0.920, 1.080 | ring bench, schematic |
+| the same over 10 mismatch samples at -20 C and 85 C, ring_bins_low and ring_bins_high | 0.5 to 1.5 at slow | | 0.395, 1.651 | | ring bench, schematic |
+| TOA error, channel.toa_rms_lsb | at most 0.6 LSB | 0.378 LSB (mean -0.010) | 1.269 LSB (mean +0.536) | 0.317 LSB (mean -0.075) | channel bench, schematic |
+| TOT error, channel.tot_rms_ps | at most 100 ps | 29.4 ps (mean +0.1) | 34.3 ps (mean -14.7) | 13.2 ps (mean -10.5) | channel bench, schematic |
+| hits wrong, channel.bad_hits | 0 | 0 | 1 (TOA +2.04 LSB) | 0 | channel bench, schematic |
+| start-up, channel.armed_ns | at most 40 ns | 21.07 ns | 21.80 ns | 20.67 ns | channel bench, schematic |
+| power, channel.power_mw | at most 0.03 mW at typical | 0.03024 mW | 0.02156 mW | 0.04204 mW | channel bench, schematic |
+| quiescent power and mean hit energy | | 16.48 uW, 13.76 pJ | 12.98 uW, 8.58 pJ | 20.98 uW, 21.07 pJ | channel bench, schematic |
+| self-test count error, selftest.count_error | at most 1 count | 0.20 (count 13) | 0.83 (count 9) | 0.19 (count 19) | selftest bench, schematic |
+| self-test flag errors, selftest.flag_errors | 0 | 0 | 0 | 0 | selftest bench, schematic |
+| hit still high at re-arm, long_hit.wrong_hits | 0 (project's row) | 0 | 1 (hit 2, TOA +2.04 LSB) | 0 | long-hit bench, schematic |
+| sampler aperture, rising less falling | | 10.3 ps | 28.1 ps | 0.25 ps | sampler bench, schematic |
+| sampler clock to output | | 214 ps | 352 ps | 135 ps | sampler bench, schematic |
+| held samplers from mid-supply, bank_hold.hold_channel_nw | at most 1000 nW (project's row) | 29 nW | 23 nW | 64 nW | sampler hold bench, schematic |
+| bank sampling errors, bank_clock.bank_wrong_bits | 0 (project's row) | 0 | 0 | 0 | bank clock bench, schematic |
+
+Each typical figure comes from `signoff sim signoff/talro.toml BENCH --corner
+typical` on the committed circuits; the slow and fast figures from the same
+command with `--corner slow` or `--corner fast`, and for the ring with
+`--samples 0` (no mismatch); the ring's mismatch figures from `--corner slow`
+with the rows' own samples and temperatures. The TOT offset K_T in talro/constants.py was set
+from an earlier channel run at typical with the same six hits, so the typical
+TOT error is not a held-out figure. The slow corner's TOA misses come from the
+samplers: at slow every TOA and calibration phase decoded even. The sampler
+bench gives a rising tap 28 ps more aperture than a falling one at slow, and
+the even phases point to a difference near one 50 ps bin in the bank, which
+leaves every other bin nearly empty.
+
+The channel decodes a bin of 31.89 ps at typical, where the ring bench gives
+31.50 ps. The channel bench runs with 20 ps time steps and the ring bench with
+4 ps steps; the two causes, step size and the ring's surroundings in the
+channel, have not been separated yet. The TOA and TOT are ratios to the bin
+that the same hit measures, so the difference does not enter their errors.
 
 The specification's rows that are not met, and the parts not built yet, are
 listed in signoff/pending, which CI prints.
@@ -63,7 +98,20 @@ The tests, which CI runs through .ci/run before `signoff run`:
 Each bench's CPU time for one run at the typical corner is listed below. The
 minutes setting of each bench in signoff/talro.toml allows for the slow corner.
 
-CPU_TABLE
+| Bench | Simulated | CPU time at typical | Minutes set |
+|---|---|---|---|
+| ring | 6 ns and two ring periods, 4 ps steps | 4.2 min | 30 |
+| channel | ramp, 40 clock periods, six hits | 42 min alone, 57 min with seven other runs | 240 |
+| selftest | ramp, self-test and 19 window cases | 68 min with seven other runs | 240 |
+| long_hit | ramp, 22 clock periods, three hits | 28 min with seven other runs | 120 |
+| tspc | one sampler, aperture search | 1.4 min | 5 |
+| bank_clock | edge and TOT banks with their clock buffers | 1.4 min | 5 |
+| bank_hold | two samplers held from mid-supply | 0.4 min | 2 |
+
+At slow and at fast, each with seven other runs on the machine, the channel
+took 47 and 70 min, the self-test bench 60 and 83 min and the long-hit bench
+25 and 39 min of CPU time. The ring's mismatch rows add 20 ring runs at slow,
+and the planted fault reruns the ring at each corner.
 
 ## 6. Layout of the repository
 
