@@ -57,14 +57,15 @@ xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Enable gate, ring gate, stage 0 and tap 0, each with the load it has in the
 * channel. The ring gate is entered on B1 with A1 low, as at a start. With the
-* replica alone, the bank clock reached the samplers about 26 ps ahead of the
-* ring's first transition (channel bench at typical, schematic), so the gate
+* replica alone, the bank clock would reach the samplers about 26 ps ahead of
+* the ring's first transition (the channel bench's +42 ps at typical less the
+* 68 ps of the two inverters it had here, probe of this path, schematic), so the gate
 * node carries one more stage input and one tap input, which delay it by that
 * much at typical and track it over the corners as gate delays do.
 .subckt steering_path in out vdd vss
 xen   en   in  vdd  vss  vdd vss sg13g2_a21o_1
 xgate gate vss vdd  en   vdd vss sg13g2_a21o_1
-xlst  vdd  gate nc2  vdd vss steering_stage   $ load, 21 ps at typical
+xlst  vdd  gate nc2  vdd vss steering_stage   $ load, 20 ps at typical
 xltap gate nc3  vdd vss steering_tap          $ load, 6 ps at typical
 xst   vdd  gate node vdd vss steering_stage
 xnext node vdd nc1  vdd vss steering_stage
