@@ -7,15 +7,15 @@ TALRO ring bins with the counter and banks as load
 .include $ROOT/circuits/bank_tot.spice
 .include $ROOT/circuits/talro.spice
 
-.param tramp = 2n
-* The stopped ring settles after the ramp as a pulse running down its stages;
-* at slow and cold it can take over 1 ns, so the start waits 4 ns.
-.param tstart = 6n
+* The bench starts from the operating point with the supply on and the ring
+* stopped, so no power-up pulse runs down the stages when the ring starts. The
+* channel bench covers the supply ramp.
+.param tstart = 1n
 
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vdd vdd 0 {vdd}
 
-* counter cleared through the ramp, then released before the start
-vclear clear_src 0 pwl(0 0 {tramp + 0.3n} 0 {tramp + 0.4n} {vdd})
+* counter cleared at the operating point, then released before the start
+vclear clear_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
 rclear clear_src clear_b 100
 
 * start through the enable gate's driver, 100 ps edge through 100 ohm

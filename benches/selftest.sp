@@ -11,15 +11,19 @@ TALRO self-test in test mode with the logic co-simulated
 .param tramp  = 20n
 .param tc0    = 21n
 .param tmode  = {tc0 + 4.5*tper}
-.param tsweep = {tmode + 16.5*tper}
-.param sweeps = 19
-.param first  = 4
-.param tend   = {tsweep + (sweeps + 0.5)*tper}
+.param tsweep = {tmode + 13*tper}
+.param sweeps = 5
+.param tend   = {tsweep + sweeps*tper}
 
-* The window is [w, w + 2], with w stepping from 'first' once a period after
-* the count is final, so that it lies below, around and above the count.
-.func window(t) {max(0, min(sweeps - 1, floor((t - tsweep) / tper))) + first}
+* The logic's clock rises half a period after test_mode, the count is taken
+* 12 periods later, and the pass flag follows one period after that. From
+* tsweep the window [w, w + 2] steps once a period, w going from three below
+* the count that the logic reports to one above it, so that the window lies
+* above the count, around it with the count at its top, middle and bottom,
+* and below it. Window changes fall midway between clock edges.
+.func window(t, count) {max(0, count - 3 + max(0, min(sweeps - 1, floor((t - tsweep) / tper))))}
 .func bit(value, place) {floor(value / pow(2, place)) - 2 * floor(value / pow(2, place + 1))}
+.func logic1(x) {u(x - vdd/2)}
 
 * ------------------------------------------------------------------------------
 * Supply and sources
@@ -40,19 +44,21 @@ vtest test_src 0 pwl(0 0 {tmode} 0 {tmode + 100p} {vdd})
 rtest test_src test_mode 100
 ctest test_mode 0 20f
 
-* window registers of the pixel
-blow5  low5_a  0 v = {vdd} * bit(window(time), 5)
-blow4  low4_a  0 v = {vdd} * bit(window(time), 4)
-blow3  low3_a  0 v = {vdd} * bit(window(time), 3)
-blow2  low2_a  0 v = {vdd} * bit(window(time), 2)
-blow1  low1_a  0 v = {vdd} * bit(window(time), 1)
-blow0  low0_a  0 v = {vdd} * bit(window(time), 0)
-bhigh5 high5_a 0 v = {vdd} * bit(window(time) + 2, 5)
-bhigh4 high4_a 0 v = {vdd} * bit(window(time) + 2, 4)
-bhigh3 high3_a 0 v = {vdd} * bit(window(time) + 2, 3)
-bhigh2 high2_a 0 v = {vdd} * bit(window(time) + 2, 2)
-bhigh1 high1_a 0 v = {vdd} * bit(window(time) + 2, 1)
-bhigh0 high0_a 0 v = {vdd} * bit(window(time) + 2, 0)
+* count that the logic reports, for the window registers of the pixel
+bcount count_a 0 v = 32*logic1(v(st_count5)) + 16*logic1(v(st_count4)) + 8*logic1(v(st_count3))
++                  + 4*logic1(v(st_count2)) + 2*logic1(v(st_count1)) + logic1(v(st_count0))
+blow5  low5_a  0 v = {vdd} * bit(window(time, v(count_a)), 5)
+blow4  low4_a  0 v = {vdd} * bit(window(time, v(count_a)), 4)
+blow3  low3_a  0 v = {vdd} * bit(window(time, v(count_a)), 3)
+blow2  low2_a  0 v = {vdd} * bit(window(time, v(count_a)), 2)
+blow1  low1_a  0 v = {vdd} * bit(window(time, v(count_a)), 1)
+blow0  low0_a  0 v = {vdd} * bit(window(time, v(count_a)), 0)
+bhigh5 high5_a 0 v = {vdd} * bit(window(time, v(count_a)) + 2, 5)
+bhigh4 high4_a 0 v = {vdd} * bit(window(time, v(count_a)) + 2, 4)
+bhigh3 high3_a 0 v = {vdd} * bit(window(time, v(count_a)) + 2, 3)
+bhigh2 high2_a 0 v = {vdd} * bit(window(time, v(count_a)) + 2, 2)
+bhigh1 high1_a 0 v = {vdd} * bit(window(time, v(count_a)) + 2, 1)
+bhigh0 high0_a 0 v = {vdd} * bit(window(time, v(count_a)) + 2, 0)
 
 * ------------------------------------------------------------------------------
 * Channel
@@ -220,12 +226,13 @@ xdrive ring_run ring_run_l supply 0 sg13g2_buf_2
 .csparam tper={tper}
 .csparam tsweep={tsweep}
 .csparam sweeps={sweeps}
-.csparam first={first}
 .csparam supply_level={vdd}
 
 .control
 set num_threads=1
 save v(ring_run) v(xtalro.t0) v(st_pass) v(st_count5) v(st_count4) v(st_count3) v(st_count2) v(st_count1) v(st_count0)
++ v(low5_a) v(low4_a) v(low3_a) v(low2_a) v(low1_a) v(low0_a)
++ v(high5_a) v(high4_a) v(high3_a) v(high2_a) v(high1_a) v(high0_a)
 run
 
 let half = supply_level / 2
@@ -248,15 +255,29 @@ foreach bit st_count5 st_count4 st_count3 st_count2 st_count1 st_count0
 end
 let count_error = abs(count - 4 * tper / ring_period)
 
-* pass flag at the end of every window step
+* pass flag at the end of every window step, against the window applied
 let flag_errors = 0
 let step = 0
 while step < sweeps
-  let low = first + step
   let at = tsweep + (step + 1) * tper - 0.5n
+  let low = 0
+  let place = 5
+  foreach node low5_a low4_a low3_a low2_a low1_a low0_a
+    meas tran level find v($node) at=$&at > /dev/null
+    let low = low + (level gt half) * 2^place
+    let place = place - 1
+  end
+  let high = 0
+  let place = 5
+  foreach node high5_a high4_a high3_a high2_a high1_a high0_a
+    meas tran level find v($node) at=$&at > /dev/null
+    let high = high + (level gt half) * 2^place
+    let place = place - 1
+  end
   meas tran flag find v(st_pass) at=$&at > /dev/null
-  let expected = (count ge low) * (count le low + 2)
+  let expected = (count ge low) * (count le high)
   let flag_errors = flag_errors + abs((flag gt half) - expected)
+  echo window $&low $&high flag $&flag expected $&expected >> selftest.txt
   let step = step + 1
 end
 

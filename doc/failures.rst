@@ -128,4 +128,19 @@ started the ring 1 ns after its supply ramp. At slow and cold, the stopped
 ring still carried a power-up pulse through taps 14 to 30 at that time
 (sample 7 at -20 C, waveform of the bench's own deck), so some taps counted
 two extra crossings and the bins were taken across two ring periods. The
-start now waits 4 ns after the ramp.
+start then waited 4 ns after the ramp; since note 12 the bench starts from
+the operating point, with no ramp.
+
+12. Sign-off run longer than CI allows
+--------------------------------------
+
+The whole `signoff run` took 132 min of wall time on 8 cores, over CI's two
+hours. The self-test bench at fast (97 min with seven other runs) started
+only after the ring's 20 mismatch runs. The self-test bench swept its window
+over 19 clock periods from a fixed start, and the ring bench spent 6 of its
+17.2 ns waiting out the supply ramp. The self-test bench now steps its window
+over five periods around the count that the logic reports (162 ns in place
+of 274 ns; count 13, count error 0.20, flag errors 0 at typical, as before),
+and the ring bench starts from the operating point with the supply on (bins
+unchanged at typical, slow and slow at -20 C). The whole run has not been
+timed again.

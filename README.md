@@ -65,10 +65,12 @@ the even phases point to a difference near one 50 ps bin in the bank, which
 leaves every other bin nearly empty.
 
 The channel decodes a bin of 31.89 ps at typical, where the ring bench gives
-31.50 ps. The channel bench runs with 20 ps time steps and the ring bench with
-4 ps steps; the two causes, step size and the ring's surroundings in the
-channel, have not been separated yet. The TOA and TOT are ratios to the bin
-that the same hit measures, so the difference does not enter their errors.
+31.50 ps. The channel bench runs with a 20 ps largest time step and the ring
+bench with 4 ps. Copies of the ring bench with 10 ps and 20 ps largest steps
+gave 31.95 and 31.93 ps at typical, and one with 2 ps gave 31.41 ps (schematic,
+runs of this change), so the step size accounts for the difference. The TOA
+and TOT are ratios to the bin that the same hit measures, so the difference
+does not enter their errors.
 
 The specification's rows that are not met, and the parts not built yet, are
 listed in signoff/pending, which CI prints.
@@ -100,18 +102,20 @@ minutes setting of each bench in signoff/talro.toml allows for the slow corner.
 
 | Bench | Simulated | CPU time at typical | Minutes set |
 |---|---|---|---|
-| ring | 6 ns and two ring periods, 4 ps steps | 4.2 min | 30 |
+| ring | from the operating point, 1 ns and 11.2 ns of running ring, 4 ps steps | 3.7 min (12.2 ns run) | 30 |
 | channel | ramp, 40 clock periods, six hits | 42 min alone, 57 min with seven other runs | 240 |
-| selftest | ramp, self-test and 19 window cases | 68 min with seven other runs | 240 |
+| selftest | ramp, self-test and 5 window cases around the reported count | 38 min of wall time with up to four other runs | 240 |
 | long_hit | ramp, 22 clock periods, three hits | 28 min with seven other runs | 120 |
 | tspc | one sampler, aperture search | 1.4 min | 5 |
 | bank_clock | edge and TOT banks with their clock buffers | 1.4 min | 5 |
 | bank_hold | two samplers held from mid-supply | 0.4 min | 2 |
 
 At slow and at fast, each with seven other runs on the machine, the channel
-took 47 and 70 min, the self-test bench 60 and 83 min and the long-hit bench
-25 and 39 min of CPU time. The ring's mismatch rows add 20 ring runs at slow,
-and the planted fault reruns the ring at each corner.
+took 47 and 70 min, the self-test bench (with its earlier 19-step window sweep,
+274 ns) 60 and 83 min and the long-hit bench 25 and 39 min of CPU time. The
+self-test bench now simulates 162 ns; its slow and fast times have not been
+measured again. The ring's mismatch rows add 20 ring runs at slow, and the
+planted fault reruns the ring at each corner.
 
 ## 6. Layout of the repository
 
