@@ -142,5 +142,6 @@ over 19 clock periods from a fixed start, and the ring bench spent 6 of its
 over five periods around the count that the logic reports (162 ns in place
 of 274 ns; count 13, count error 0.20, flag errors 0 at typical, as before),
 and the ring bench starts from the operating point with the supply on (bins
-unchanged at typical, slow and slow at -20 C). The whole run has not been
-timed again.
+unchanged at typical and at slow; at slow and -20 C, where no earlier figure
+without mismatch exists, 49.65 ps and 0.975 to 1.022). The whole run has not
+been timed again.

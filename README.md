@@ -67,10 +67,18 @@ leaves every other bin nearly empty.
 The channel decodes a bin of 31.89 ps at typical, where the ring bench gives
 31.50 ps. The channel bench runs with a 20 ps largest time step and the ring
 bench with 4 ps. Copies of the ring bench with 10 ps and 20 ps largest steps
-gave 31.95 and 31.93 ps at typical, and one with 2 ps gave 31.41 ps (schematic,
-runs of this change), so the step size accounts for the difference. The TOA
+gave 31.95 and 31.93 ps at typical, and one with 2 ps gave 31.41 ps (schematic;
+`signoff sim` at typical on copies of benches/ring.sp with only the .tran line
+changed), so the step size accounts for the difference. The TOA
 and TOT are ratios to the bin that the same hit measures, so the difference
 does not enter their errors.
+
+The ring's mismatch figures and the self-test's slow and fast figures come
+from the earlier versions of their benches (ring started 4 ns after a supply
+ramp; self-test window swept over 19 fixed values), in the sign-off run of
+commit 6b04343. The present versions were run at typical, and the ring also at
+slow without mismatch, with the same figures; they were not run again at the
+other corners or with mismatch.
 
 The specification's rows that are not met, and the parts not built yet, are
 listed in signoff/pending, which CI prints.
@@ -102,7 +110,7 @@ minutes setting of each bench in signoff/talro.toml allows for the slow corner.
 
 | Bench | Simulated | CPU time at typical | Minutes set |
 |---|---|---|---|
-| ring | from the operating point, 1 ns and 11.2 ns of running ring, 4 ps steps | 3.7 min (12.2 ns run) | 30 |
+| ring | from the operating point, 1 ns and 11.2 ns of running ring, 4 ps steps | 4.3 min | 30 |
 | channel | ramp, 40 clock periods, six hits | 42 min alone, 57 min with seven other runs | 240 |
 | selftest | ramp, self-test and 5 window cases around the reported count | 38 min of wall time with up to four other runs | 240 |
 | long_hit | ramp, 22 clock periods, three hits | 28 min with seven other runs | 120 |
