@@ -29,9 +29,6 @@ TALRO self-test in test mode with the logic co-simulated
 * Supply and sources
 * ------------------------------------------------------------------------------
 
-* ngspice's parameter substitution renames a node called vdd on an instance
-* line of about a hundred nodes, because vdd is also a parameter. The supply
-* net is called supply at this level for that reason.
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 
 vclk clk_src 0 pulse(0 {vdd} {tc0} 100p 100p {tper/2 - 100p} {tper})
@@ -67,133 +64,9 @@ bhigh0 high0_a 0 v = {vdd} * bit(window(time, v(count_a)) + 2, 0)
 .include $ROOT/circuits/bank_edge.spice
 .include $ROOT/circuits/bank_tot.spice
 .include $ROOT/circuits/talro.spice
+.include $ROOT/benches/pixel.spice
 
-xtalro hit clk test_mode ring_run a0 lclk toa_tap0 toa_tap1 toa_tap2 toa_tap3
-+ toa_tap4 toa_tap5 toa_tap6 toa_tap7 toa_tap8 toa_tap9 toa_tap10 toa_tap11
-+ toa_tap12 toa_tap13 toa_tap14 toa_tap15 toa_tap16 toa_tap17 toa_tap18
-+ toa_tap19 toa_tap20 toa_tap21 toa_tap22 toa_tap23 toa_tap24 toa_tap25
-+ toa_tap26 toa_tap27 toa_tap28 toa_tap29 toa_tap30 toa_count0 toa_count1
-+ toa_count2 toa_count3 toa_count4 toa_count5 toa_count6 toa_count7 toa_count8
-+ toa_count9 cal_tap0 cal_tap1 cal_tap2 cal_tap3 cal_tap4 cal_tap5 cal_tap6
-+ cal_tap7 cal_tap8 cal_tap9 cal_tap10 cal_tap11 cal_tap12 cal_tap13 cal_tap14
-+ cal_tap15 cal_tap16 cal_tap17 cal_tap18 cal_tap19 cal_tap20 cal_tap21
-+ cal_tap22 cal_tap23 cal_tap24 cal_tap25 cal_tap26 cal_tap27 cal_tap28
-+ cal_tap29 cal_tap30 cal_count0 cal_count1 cal_count2 cal_count3 cal_count4
-+ cal_count5 cal_count6 cal_count7 cal_count8 cal_count9 tot_tap0 tot_tap1
-+ tot_tap2 tot_tap3 tot_tap4 tot_tap5 tot_tap6 tot_tap7 tot_tap8 tot_tap9
-+ tot_tap10 tot_tap11 tot_tap12 tot_tap13 tot_tap14 tot_tap15 tot_count0
-+ tot_count1 tot_count2 tot_count3 tot_count4 tot_count5 tot_count6 tot_count7
-+ tot_count8 tot_count9 valid tot_valid supply 0 talro
-cl_toa_tap0 toa_tap0 0 5f
-cl_toa_tap1 toa_tap1 0 5f
-cl_toa_tap2 toa_tap2 0 5f
-cl_toa_tap3 toa_tap3 0 5f
-cl_toa_tap4 toa_tap4 0 5f
-cl_toa_tap5 toa_tap5 0 5f
-cl_toa_tap6 toa_tap6 0 5f
-cl_toa_tap7 toa_tap7 0 5f
-cl_toa_tap8 toa_tap8 0 5f
-cl_toa_tap9 toa_tap9 0 5f
-cl_toa_tap10 toa_tap10 0 5f
-cl_toa_tap11 toa_tap11 0 5f
-cl_toa_tap12 toa_tap12 0 5f
-cl_toa_tap13 toa_tap13 0 5f
-cl_toa_tap14 toa_tap14 0 5f
-cl_toa_tap15 toa_tap15 0 5f
-cl_toa_tap16 toa_tap16 0 5f
-cl_toa_tap17 toa_tap17 0 5f
-cl_toa_tap18 toa_tap18 0 5f
-cl_toa_tap19 toa_tap19 0 5f
-cl_toa_tap20 toa_tap20 0 5f
-cl_toa_tap21 toa_tap21 0 5f
-cl_toa_tap22 toa_tap22 0 5f
-cl_toa_tap23 toa_tap23 0 5f
-cl_toa_tap24 toa_tap24 0 5f
-cl_toa_tap25 toa_tap25 0 5f
-cl_toa_tap26 toa_tap26 0 5f
-cl_toa_tap27 toa_tap27 0 5f
-cl_toa_tap28 toa_tap28 0 5f
-cl_toa_tap29 toa_tap29 0 5f
-cl_toa_tap30 toa_tap30 0 5f
-cl_toa_count0 toa_count0 0 5f
-cl_toa_count1 toa_count1 0 5f
-cl_toa_count2 toa_count2 0 5f
-cl_toa_count3 toa_count3 0 5f
-cl_toa_count4 toa_count4 0 5f
-cl_toa_count5 toa_count5 0 5f
-cl_toa_count6 toa_count6 0 5f
-cl_toa_count7 toa_count7 0 5f
-cl_toa_count8 toa_count8 0 5f
-cl_toa_count9 toa_count9 0 5f
-cl_cal_tap0 cal_tap0 0 5f
-cl_cal_tap1 cal_tap1 0 5f
-cl_cal_tap2 cal_tap2 0 5f
-cl_cal_tap3 cal_tap3 0 5f
-cl_cal_tap4 cal_tap4 0 5f
-cl_cal_tap5 cal_tap5 0 5f
-cl_cal_tap6 cal_tap6 0 5f
-cl_cal_tap7 cal_tap7 0 5f
-cl_cal_tap8 cal_tap8 0 5f
-cl_cal_tap9 cal_tap9 0 5f
-cl_cal_tap10 cal_tap10 0 5f
-cl_cal_tap11 cal_tap11 0 5f
-cl_cal_tap12 cal_tap12 0 5f
-cl_cal_tap13 cal_tap13 0 5f
-cl_cal_tap14 cal_tap14 0 5f
-cl_cal_tap15 cal_tap15 0 5f
-cl_cal_tap16 cal_tap16 0 5f
-cl_cal_tap17 cal_tap17 0 5f
-cl_cal_tap18 cal_tap18 0 5f
-cl_cal_tap19 cal_tap19 0 5f
-cl_cal_tap20 cal_tap20 0 5f
-cl_cal_tap21 cal_tap21 0 5f
-cl_cal_tap22 cal_tap22 0 5f
-cl_cal_tap23 cal_tap23 0 5f
-cl_cal_tap24 cal_tap24 0 5f
-cl_cal_tap25 cal_tap25 0 5f
-cl_cal_tap26 cal_tap26 0 5f
-cl_cal_tap27 cal_tap27 0 5f
-cl_cal_tap28 cal_tap28 0 5f
-cl_cal_tap29 cal_tap29 0 5f
-cl_cal_tap30 cal_tap30 0 5f
-cl_cal_count0 cal_count0 0 5f
-cl_cal_count1 cal_count1 0 5f
-cl_cal_count2 cal_count2 0 5f
-cl_cal_count3 cal_count3 0 5f
-cl_cal_count4 cal_count4 0 5f
-cl_cal_count5 cal_count5 0 5f
-cl_cal_count6 cal_count6 0 5f
-cl_cal_count7 cal_count7 0 5f
-cl_cal_count8 cal_count8 0 5f
-cl_cal_count9 cal_count9 0 5f
-cl_tot_tap0 tot_tap0 0 5f
-cl_tot_tap1 tot_tap1 0 5f
-cl_tot_tap2 tot_tap2 0 5f
-cl_tot_tap3 tot_tap3 0 5f
-cl_tot_tap4 tot_tap4 0 5f
-cl_tot_tap5 tot_tap5 0 5f
-cl_tot_tap6 tot_tap6 0 5f
-cl_tot_tap7 tot_tap7 0 5f
-cl_tot_tap8 tot_tap8 0 5f
-cl_tot_tap9 tot_tap9 0 5f
-cl_tot_tap10 tot_tap10 0 5f
-cl_tot_tap11 tot_tap11 0 5f
-cl_tot_tap12 tot_tap12 0 5f
-cl_tot_tap13 tot_tap13 0 5f
-cl_tot_tap14 tot_tap14 0 5f
-cl_tot_tap15 tot_tap15 0 5f
-cl_tot_count0 tot_count0 0 5f
-cl_tot_count1 tot_count1 0 5f
-cl_tot_count2 tot_count2 0 5f
-cl_tot_count3 tot_count3 0 5f
-cl_tot_count4 tot_count4 0 5f
-cl_tot_count5 tot_count5 0 5f
-cl_tot_count6 tot_count6 0 5f
-cl_tot_count7 tot_count7 0 5f
-cl_tot_count8 tot_count8 0 5f
-cl_tot_count9 tot_count9 0 5f
-cl_valid valid 0 5f
-cl_tot_valid tot_valid 0 5f
+xpixel hit clk test_mode ring_run a0 lclk supply 0 talro_pixel
 
 * ------------------------------------------------------------------------------
 * Self-test logic
@@ -222,6 +95,11 @@ xdrive ring_run ring_run_l supply 0 sg13g2_buf_2
 * Run
 * ------------------------------------------------------------------------------
 
+* Trapezoidal integration at reltol 1e-3 takes half the CPU time of the
+* project's gear at 1e-4 here, with the ring period within 0.6% and the bank
+* clocks within 4 ps of it (two-hit probe of the channel deck at typical,
+* schematic).
+.option method=trap reltol=1e-3
 .tran 20p {tend}
 .csparam tper={tper}
 .csparam tsweep={tsweep}
@@ -230,7 +108,7 @@ xdrive ring_run ring_run_l supply 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save v(ring_run) v(xtalro.t0) v(st_pass) v(st_count5) v(st_count4) v(st_count3) v(st_count2) v(st_count1) v(st_count0)
+save v(ring_run) v(xpixel.xtalro.t0) v(st_pass) v(st_count5) v(st_count4) v(st_count3) v(st_count2) v(st_count1) v(st_count0)
 + v(low5_a) v(low4_a) v(low3_a) v(low2_a) v(low1_a) v(low0_a)
 + v(high5_a) v(high4_a) v(high3_a) v(high2_a) v(high1_a) v(high0_a)
 run
@@ -240,8 +118,8 @@ let half = supply_level / 2
 * ring frequency while ring_run is high
 meas tran run_on  when v(ring_run)=$&half rise=1 > /dev/null
 meas tran run_off when v(ring_run)=$&half fall=1 > /dev/null
-meas tran tap_a when v(xtalro.t0)=$&half rise=3 from=$&run_on > /dev/null
-meas tran tap_b when v(xtalro.t0)=$&half rise=9 from=$&run_on > /dev/null
+meas tran tap_a when v(xpixel.xtalro.t0)=$&half rise=3 from=$&run_on > /dev/null
+meas tran tap_b when v(xpixel.xtalro.t0)=$&half rise=9 from=$&run_on > /dev/null
 let ring_period = (tap_b - tap_a) / 6
 let run_periods = (run_off - run_on) / tper
 

@@ -7,10 +7,14 @@ import os
 import sys
 from dataclasses import dataclass, field
 
-from .constants import COUNT_BITS, DESIGN, STAGES, TOT_TAPS
+from .constants import COUNT_BITS, DESIGN, PHASES, STAGES, TOT_TAPS
 from .decoder import Stamp, decode_stamp, format_stamp
 
+# The deck's hits 0 to 5 are the six measured hits. Hit 6 is still high when
+# the channel re-arms, between hit 5 and hit 7.
 HITS          = 6
+ALL_HITS      = 8
+LONG_HITS     = (5, 6, 7)
 HIT_RATE_HZ   = 1e6
 TOA_LIMIT_LSB = 2.0
 TOT_LIMIT_PS  = 300.0
@@ -49,6 +53,7 @@ class HitRecord:
     end:    float
     levels: dict = field(default_factory=dict)
     rearm:  float = None
+    ring:   float = None
 
 
 @dataclass
@@ -77,7 +82,14 @@ def _pairs(words, names, where):
     return [_number(word, where) for word in words[1::2]]
 
 
-def parse(text, source="<text>", hits=HITS, startup=True):
+def _hit(record, word, where):
+    index = int(_number(word, where))
+    if index not in record.hits:
+        raise ChannelError(f"{where}: hit {index} given before its times")
+    return record.hits[index]
+
+
+def parse(text, source="<text>", hits=ALL_HITS, startup=True):
     record = Record()
     for number, line in enumerate(text.splitlines(), start=1):
         where = f"{source}:{number}"
@@ -101,22 +113,18 @@ def parse(text, source="<text>", hits=HITS, startup=True):
             if index in record.hits:
                 raise ChannelError(f"{where}: hit {index} given twice")
             record.hits[index] = HitRecord(index, *values, energy, start, end)
-        elif kind == "rearm" and len(words) == 3:
-            index = int(_number(words[1], where))
-            if index not in record.hits:
-                raise ChannelError(f"{where}: re-arm for hit {index} before its times")
-            if record.hits[index].rearm is not None:
-                raise ChannelError(f"{where}: re-arm of hit {index} given twice")
-            record.hits[index].rearm = _number(words[2], where)
+        elif kind in ("rearm", "ring") and len(words) == 3:
+            hit = _hit(record, words[1], where)
+            if getattr(hit, kind) is not None:
+                raise ChannelError(f"{where}: {kind} of hit {hit.index} given twice")
+            setattr(hit, kind, _number(words[2], where))
         elif kind == "level" and len(words) == 4:
-            index = int(_number(words[1], where))
-            if index not in record.hits:
-                raise ChannelError(f"{where}: level for hit {index} before its times")
+            hit = _hit(record, words[1], where)
             if words[2] not in PORTS:
                 raise ChannelError(f"{where}: unknown port {words[2]!r}")
-            if words[2] in record.hits[index].levels:
-                raise ChannelError(f"{where}: {words[2]} of hit {index} given twice")
-            record.hits[index].levels[words[2]] = _number(words[3], where)
+            if words[2] in hit.levels:
+                raise ChannelError(f"{where}: {words[2]} of hit {hit.index} given twice")
+            hit.levels[words[2]] = _number(words[3], where)
         else:
             raise ChannelError(f"{where}: cannot read {line.strip()!r}")
 
@@ -183,9 +191,9 @@ class HitResult:
     reasons:    list
 
 
-def evaluate(record, design=DESIGN):
+def evaluate(record, design=DESIGN, indices=range(HITS)):
     results = []
-    for index in sorted(record.hits):
+    for index in indices:
         hit = record.hits[index]
         decoded, unresolved = stamp(hit, record.half)
         result = decode_stamp(decoded, design)
@@ -222,8 +230,9 @@ def figures(record, results):
     if not end > start:
         raise ChannelError("idle window is empty")
     quiescent_w = energy / (end - start)
-    hit_energy = [hit.energy - quiescent_w * (hit.end - hit.start)
-                  for hit in record.hits.values()]
+    hit_energy = [record.hits[result.index].energy
+                  - quiescent_w * (record.hits[result.index].end - record.hits[result.index].start)
+                  for result in results]
     power_w = quiescent_w + sum(hit_energy) / len(hit_energy) * HIT_RATE_HZ
 
     values = {
@@ -241,6 +250,16 @@ def figures(record, results):
         values["tot_mean_ps"] = sum(tot_errors) / len(tot_errors)
     if record.start_left > record.half:
         values["bad_hits"] += 1
+
+    # Codes per clock period from the running ring's own period, whose
+    # fractional part sets the calibration's rounding error.
+    periods = [record.hits[result.index].ring for result in results]
+    if None in periods:
+        raise ChannelError(f"hit {periods.index(None)} has no ring period")
+    if not all(period > 0 for period in periods):
+        raise ChannelError("ring period not positive")
+    values["codes_per_period"] = sum(PHASES * DESIGN.period_ps * 1e-12 / period
+                                     for period in periods) / len(periods)
     return values
 
 
@@ -256,6 +275,61 @@ def report(results):
                      f"{_show(result.toa_error, 2):>7}  {result.tot_true:9.1f}  "
                      f"{_show(result.tot):>11}  {_show(result.tot_error):>7}  "
                      f"{_show(result.bin, 2):>6}    {' '.join(result.reasons) or 'ok'}")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Hits around re-arm
+# ------------------------------------------------------------------------------
+
+# A hit still high when the token re-arms the channel has no TOT stamp of its
+# own, because bank T still holds the previous hit's stamp. tot_valid must then
+# be low when the pixel takes the stamps, so that the decoder marks the TOT
+# missing, while the hit's TOA stays good. A hit that falls before re-arm must
+# be read in full.
+def evaluate_long(record, design=DESIGN, indices=None):
+    rows = []
+    for index in sorted(record.hits) if indices is None else indices:
+        hit = record.hits[index]
+        if hit.rearm is None:
+            raise ChannelError(f"hit {index} has no re-arm time")
+        if not hit.rise < hit.rearm < hit.take:
+            raise ChannelError(f"hit {index}: re-arm at {hit.rearm:.4g} s lies outside "
+                               f"its rise {hit.rise:.4g} s and read-out {hit.take:.4g} s")
+        if not hit.fall > hit.rise:
+            raise ChannelError(f"hit {index}: fall {hit.fall:.4g} s before rise {hit.rise:.4g} s")
+
+        decoded, unresolved = stamp(hit, record.half)
+        result = decode_stamp(decoded, design)
+        expect_tot = hit.fall < hit.rearm
+        reasons = []
+        if unresolved:
+            reasons.append("unresolved " + ",".join(unresolved))
+        if not result.hit_ok:
+            reasons.append("toa " + ",".join(result.flags))
+        else:
+            toa_error = (result.toa_ps - (hit.edge - hit.rise) * 1e12) / result.bin_ps
+            if abs(toa_error) > TOA_LIMIT_LSB:
+                reasons.append(f"toa_off {toa_error:.2f} LSB")
+        if bool(decoded.tot_valid) != expect_tot:
+            reasons.append(f"tot_valid {decoded.tot_valid}, expected {int(expect_tot)}")
+        if expect_tot and result.tot_ok:
+            tot_error = result.tot_ps - (hit.fall - hit.rise) * 1e12
+            if abs(tot_error) > TOT_LIMIT_PS:
+                reasons.append(f"tot_off {tot_error:.0f} ps")
+        elif expect_tot:
+            reasons.append("tot " + ",".join(result.flags))
+        elif result.tot_ps is not None:
+            reasons.append(f"stale tot {result.tot_ps:.0f} ps decoded")
+        rows.append((index, (hit.fall - hit.rise) * 1e9, expect_tot, reasons))
+    return rows
+
+
+def report_long(rows):
+    lines = ["hit   width ns   falls before re-arm   result"]
+    for index, width, expect_tot, reasons in rows:
+        lines.append(f"{index:>3}  {width:9.2f}   {'yes' if expect_tot else 'no':>19}   "
+                     f"{' '.join(reasons) or 'ok'}")
     return "\n".join(lines)
 
 
@@ -279,18 +353,23 @@ def main(argv=None):
     folder = run_folder(argv)
     try:
         record = read_record(folder, "channel.txt")
+        results = evaluate(record)
+        long_rows = evaluate_long(record, DESIGN, LONG_HITS)
     except (OSError, ChannelError) as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1
 
-    results = evaluate(record)
     with open(os.path.join(folder, "stamps.txt"), "w", encoding="ascii") as handle:
         for index in sorted(record.hits):
             decoded, _ = stamp(record.hits[index], record.half)
             handle.write(format_stamp(decoded) + "\n")
 
     print(report(results))
-    for name, value in figures(record, results).items():
+    print()
+    print(report_long(long_rows))
+    values = figures(record, results)
+    values["long_wrong_hits"] = sum(1 for row in long_rows if row[3])
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
 

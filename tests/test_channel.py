@@ -50,6 +50,7 @@ def bench_text(bin_ps=30.0, hits=HITS, idle_j=10e-6 * 1e-9,
         lines.append(f"hit {index} rise {rise:.6e} fall {rise + width * 1e-12:.6e} "
                      f"edge {edge:.6e} take {edge + 18.5e-9:.6e} energy {energy:.6e} "
                      f"{start:.6e} {end:.6e}")
+        lines.append(f"ring {index} {2 * 31 * bin_ps * 1e-12:.6e}")
         lines += _levels(index, ring.stamp(index, toa, width), invert)
     if drop is not None:
         lines = [line for line in lines if drop not in line]
@@ -57,7 +58,7 @@ def bench_text(bin_ps=30.0, hits=HITS, idle_j=10e-6 * 1e-9,
 
 
 def run(text):
-    record = channel.parse(text, "bench")
+    record = channel.parse(text, "bench", hits=len(HITS))
     results = channel.evaluate(record, DESIGN)
     return channel.figures(record, results), results
 
@@ -97,7 +98,7 @@ class KnownAnswer(unittest.TestCase):
         # The edge moved one clock period later than the banks saw.
         shifted = [(toa + 6250.0, width) for toa, width in HITS]
         text = bench_text()
-        record = channel.parse(text, "bench")
+        record = channel.parse(text, "bench", hits=len(HITS))
         for hit, (toa, _) in zip(record.hits.values(), shifted):
             hit.edge = hit.rise + toa * 1e-12
         results = channel.evaluate(record, DESIGN)
@@ -113,6 +114,10 @@ class KnownAnswer(unittest.TestCase):
         values, results = run(text)
         self.assertEqual(values["bad_hits"], 1)
         self.assertTrue(any("unresolved" in reason for reason in results[2].reasons))
+
+    def test_codes_per_period_from_the_ring_period(self):
+        values, _ = run(bench_text(bin_ps=25.0))
+        self.assertAlmostEqual(values["codes_per_period"], 250.0, places=3)
 
     def test_start_latch_left_set_is_a_bad_start(self):
         text = bench_text().replace("start 0.0", "start 1.1")
@@ -140,6 +145,14 @@ class BrokenInput(unittest.TestCase):
         with self.assertRaises(channel.ChannelError):
             run(bench_text() + "stray words\n")
 
+    def test_missing_ring_period(self):
+        with self.assertRaises(channel.ChannelError):
+            run(bench_text(drop="ring 4 "))
+
+    def test_garbled_ring_period(self):
+        with self.assertRaises(channel.ChannelError):
+            run(bench_text().replace("ring 1 ", "ring 1 -", 1))
+
     def test_missing_idle(self):
         with self.assertRaises(channel.ChannelError):
             run(bench_text(drop="idle "))
@@ -152,13 +165,15 @@ class BrokenInput(unittest.TestCase):
             self.assertIn("channel.txt", error.getvalue())
 
     def test_command_prints_figures(self):
+        from tests.test_long_hit import whole_text
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, "channel.txt"), "w") as handle:
-                handle.write(bench_text())
+                handle.write(whole_text())
             output = io.StringIO()
             with redirect_stdout(output):
                 self.assertEqual(channel.main([folder]), 0)
-            self.assertIn("bad_hits = ", output.getvalue())
+            self.assertIn("bad_hits = 0\n", output.getvalue())
+            self.assertIn("long_wrong_hits = 0\n", output.getvalue())
             self.assertTrue(os.path.exists(os.path.join(folder, "stamps.txt")))
 
 

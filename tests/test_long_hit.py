@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_long_hit.py  Long-hit bench figures from known measurements
+# test_long_hit.py  Hits around re-arm from known measurements
 # ==============================================================================
 
 import io
@@ -8,10 +8,11 @@ import tempfile
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
 
-from talro import long_hit
+from talro import channel
 from talro.channel import ChannelError, parse
 from tests.synthetic import SyntheticRing
 from tests.test_channel import DESIGN, SUPPLY, _levels
+from tests.test_channel import bench_text as six_text
 
 # (TOA ps, width ps, re-arm after the rise in ns, tot_valid, TOT stamp width ps)
 GOOD = [(4950.0, 5000.0, 18.7, 1, 5000.0),
@@ -36,8 +37,27 @@ def bench_text(hits=GOOD, drop=None):
 
 
 def wrong(text):
-    rows = long_hit.evaluate(parse(text, "bench", hits=3, startup=False), DESIGN)
+    rows = channel.evaluate_long(parse(text, "bench", hits=3, startup=False), DESIGN)
     return [row[0] for row in rows if row[3]]
+
+
+def whole_text():
+    # The six hits of the channel deck, then hits 6 and 7 around re-arm, each
+    # hit with its re-arm time.
+    lines = six_text().splitlines()
+    for index in range(6):
+        rise = 100e-9 + index * 31.25e-9
+        lines.append(f"rearm {index} {rise + 18e-9:.6e}")
+    for line in bench_text(GOOD[1:]).splitlines()[1:]:
+        words = line.split()
+        words[1] = str(int(words[1]) + 6)
+        if words[0] == "hit":
+            for place in (3, 5, 7, 9, 12, 13):
+                words[place] = f"{float(words[place]) + 300e-9:.6e}"
+        elif words[0] == "rearm":
+            words[2] = f"{float(words[2]) + 300e-9:.6e}"
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
 
 
 class KnownAnswer(unittest.TestCase):
@@ -65,7 +85,7 @@ class KnownAnswer(unittest.TestCase):
         text = bench_text()
         record = parse(text, "bench", hits=3, startup=False)
         record.hits[2].edge += 6.25e-9
-        rows = long_hit.evaluate(record, DESIGN)
+        rows = channel.evaluate_long(record, DESIGN)
         self.assertEqual([row[0] for row in rows if row[3]], [2])
 
 
@@ -92,21 +112,30 @@ class BrokenInput(unittest.TestCase):
         with self.assertRaises(ChannelError):
             wrong(text)
 
-    def test_command_fails_without_file(self):
+    def test_command_fails_without_rearm(self):
+        text = "\n".join(line for line in whole_text().splitlines()
+                         if not line.startswith("rearm 6 "))
         with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "channel.txt"), "w") as handle:
+                handle.write(text + "\n")
             error = io.StringIO()
             with redirect_stderr(error), redirect_stdout(io.StringIO()):
-                self.assertEqual(long_hit.main([folder]), 1)
-            self.assertIn("long_hit.txt", error.getvalue())
+                self.assertEqual(channel.main([folder]), 1)
+            self.assertIn("re-arm", error.getvalue())
 
-    def test_command_prints_figure(self):
+    def test_command_counts_a_stale_tot(self):
+        text = whole_text()
+        words = [line for line in text.splitlines() if line.startswith("level 7 tot_valid ")]
+        self.assertEqual(len(words), 1)
+        text = text.replace("level 7 tot_valid 1.2000", "level 7 tot_valid 0.0000")
         with tempfile.TemporaryDirectory() as folder:
-            with open(os.path.join(folder, "long_hit.txt"), "w") as handle:
-                handle.write(bench_text())
+            with open(os.path.join(folder, "channel.txt"), "w") as handle:
+                handle.write(text)
             output = io.StringIO()
             with redirect_stdout(output):
-                self.assertEqual(long_hit.main([folder]), 0)
-            self.assertIn("wrong_hits = 0", output.getvalue())
+                self.assertEqual(channel.main([folder]), 0)
+            self.assertIn("long_wrong_hits = 1\n", output.getvalue())
+            self.assertIn("bad_hits = 0\n", output.getvalue())
 
 
 if __name__ == "__main__":
