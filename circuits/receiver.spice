@@ -49,8 +49,8 @@ xnb  m b vss vss sg13_lv_nmos w=2.8u  l=0.13u ng=2 ad=0.532p as=0.952p pd=3.56u 
 .ends receiver_stage
 
 .subckt receiver_tap a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ copy of the ring's tap inverter
-xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xp y a vdd vdd sg13_lv_pmos w=1.0u l=0.13u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u   $ copy of the ring's tap inverter
+xn y a vss vss sg13_lv_nmos w=0.62u l=0.13u ad=0.211p as=0.211p pd=1.92u ps=1.92u
 .ends receiver_tap
 
 .subckt receiver_path in out vdd vss

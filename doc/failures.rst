@@ -145,3 +145,32 @@ and the ring bench starts from the operating point with the supply on (bins
 unchanged at typical and at slow; at slow and -20 C, where no earlier figure
 without mismatch exists, 49.65 ps and 0.975 to 1.022). The whole run has not
 been timed again.
+
+13. Ring bins spread by the tap inverters at slow
+------------------------------------------------
+
+With mismatch at the slow corner, the ring bench gave bins from 0.56 to 1.58
+of the mean, in short and long pairs, so single tap crossings moved. An array
+of 32 ring units, each with its own mismatch (stage and tap array bench,
+slow and -20 C, schematic), gave tap fall delays of 113 ps with 7.1 ps sigma,
+set by the tap inverter's 0.3 um NMOS, against 1.1 ps for the stage. The tap
+inverter is now 1.0 and 0.62 um, which gives 3.0 to 3.4 ps of fall sigma at
+slow and 85 C, tap rise and fall within 2 ps at every corner, and 0.061 to
+0.067 LSB of bin sigma from stage and taps at slow. The bin at slow went from
+49.3 to 55.9 ps (ring bench, schematic), and the ring bench's 20 mismatch
+samples at slow gave bins from 0.70 to 1.33 of the mean.
+
+14. Sign-off still near CI's limit
+----------------------------------
+
+After note 12, the CPU time of a whole sign-off run was still about 296 min,
+with the channel bench at fast as the longest run, and it went on to grow by
+the extracted ring and its configuration. The long-hit case moved into the
+channel deck as hits 6 and 7, which saves that deck's supply ramp and idle
+periods. The channel and self-test decks integrate with the trapezoidal rule
+at reltol 1e-3, which halves their CPU time: on the first two hits of the
+channel deck at typical it gave the ring period within 0.6% and the bank
+clocks within 4 ps of gear integration at reltol 1e-4, where gear at 3e-4
+was 2% off and gear at 1e-3 4% (schematic, plain ngspice on copies of the
+channel deck). The ring bench now measures transitions 31 to 93 after its
+start and stops once the counter has seen the last of them.
