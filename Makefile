@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  ?= signoff/talro.toml
 
-.PHONY: all test channel signoff clean
+.PHONY: all test channel vdd-sweep crossings signoff clean
 
 all: cosim
 
@@ -28,6 +28,26 @@ test: cosim
 channel:
 	$(SIGNOFF) sim $(CONFIG) channel --corner typical
 	@sed -n '/^hit   toa true/,/^bad_hits/p' build/signoff/talro.sim.channel/spec/channel/typical/post.log
+
+# The channel at typical over four supplies 0.8 mV apart. Each step moves the
+# codes per clock period by about a quarter code, so one supply comes within
+# an eighth of a code of the calibration's worst rounding, at a fraction of
+# one half.
+VDD_SWEEP ?= 1.2000,1.2008,1.2016,1.2024
+
+vdd-sweep: cosim
+	$(SIGNOFF) sim $(CONFIG) channel --corner typical --at vdd=$(VDD_SWEEP) \
+	    --out build/signoff/vdd_sweep
+
+# Each block's shortest bench at slow and cold, and at fast and hot on the
+# low supply. The channel covers the receiver and the steering.
+CROSSING_BENCHES ?= tspc bank_clock bank_hold ring channel
+
+crossings: cosim
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner slow --at temp=-20 \
+	    --samples 0 --out build/signoff/crossing_slow_cold
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner fast --at vdd=1.08 --at temp=85 \
+	    --samples 0 --out build/signoff/crossing_fast_hot
 
 signoff: cosim
 	for config in signoff/*.toml; do \
