@@ -11,6 +11,7 @@ CONFIG  ?= signoff/talro.toml
 all: cosim
 
 include mk/cosim.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -49,7 +50,7 @@ crossings: cosim
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner fast --at vdd=1.08 --at temp=85 \
 	    --samples 0 --out build/signoff/crossing_fast_hot
 
-signoff: cosim
+signoff: cosim layout
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \

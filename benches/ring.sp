@@ -3,6 +3,8 @@ TALRO ring bins with the counter and banks as load
 * ring.sp  Ring bins over the second and third half periods after start
 * ==============================================================================
 
+.include $ROOT/circuits/counter.spice
+.include $ROOT/circuits/tspc.spice
 .include $ROOT/circuits/bank_edge.spice
 .include $ROOT/circuits/bank_tot.spice
 .include $ROOT/circuits/talro.spice
@@ -64,8 +66,6 @@ xload_b qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
 xload_t qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15
 + qt16 qt17 qt18 qt19 qt20 qt21 qt22 qt23 qt24 qt25 0 pixel_tot
 
-xwire_ring n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19
-+ n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 0 talro_wire_ring
 xwire_tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 + t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 0 talro_wire_tap
 xwire_count a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 0 talro_wire_count

@@ -9,10 +9,10 @@
 * The ring input a sits on top of the NMOS stack and the gate input b at the
 * bottom, so the inner node stays discharged while b is high.
 .subckt ring_stage a b y vdd vss
-xpa  y a vdd vdd sg13_lv_pmos w=1.7u  l=0.13u ng=2 ad=0.323p as=0.578p pd=2.46u ps=4.76u   $ two fingers halve drain cap, rise = fall within 1%
+xpa  y a vdd vdd sg13_lv_pmos w=2.4u  l=0.13u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u   $ two fingers halve drain cap, rise = fall within 3%
 xpb  y b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ only holds y high when stopped
-xna  y a m   vss sg13_lv_nmos w=1.4u  l=0.13u ng=2 ad=0.266p as=0.476p pd=2.16u ps=4.16u   $ stack top, sized against xpa
-xnb  m b vss vss sg13_lv_nmos w=2.8u  l=0.13u ng=2 ad=0.532p as=0.952p pd=3.56u ps=6.96u   $ twice xna, costs no load on the ring node
+xna  y a m   vss sg13_lv_nmos w=1.6u  l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u   $ stack top, sized against xpa
+xnb  m b vss vss sg13_lv_nmos w=6.4u  l=0.13u ng=2 ad=1.216p as=2.176p pd=7.16u ps=14.16u   $ four times xna, speeds the fall at no load on the ring node
 .ends ring_stage
 
 * ------------------------------------------------------------------------------
@@ -42,8 +42,8 @@ xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98
 * Ring
 * ------------------------------------------------------------------------------
 
-* The node ports carry no wiring of their own. Their wire loads sit in the
-* level above until the drawn ring replaces them.
+* The node ports carry no wiring of their own. The drawn ring's extracted
+* netlist holds it.
 .subckt ring en n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17
 + n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 t0 t1 t2 t3 t4 t5 t6 t7
 + t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27
@@ -161,6 +161,20 @@ xd23 t23 d23 vdd vss ring_dummy
 xd25 t25 d25 vdd vss ring_dummy
 xd27 t27 d27 vdd vss ring_dummy
 xd29 t29 d29 vdd vss ring_dummy
+
+* row end dummies of the drawn ring, input held high
+xsd0 vdd vdd nd0 vdd vss ring_stage
+xsd1 vdd vdd nd1 vdd vss ring_stage
+xsd2 vdd vdd nd2 vdd vss ring_stage
+xsd3 vdd vdd nd3 vdd vss ring_stage
+xtd0 nd0 td0 vdd vss ring_tap
+xtd1 nd1 td1 vdd vss ring_tap
+xtd2 nd2 td2 vdd vss ring_tap
+xtd3 nd3 td3 vdd vss ring_tap
+xld0 td0 ld0 vdd vss ring_load
+xld1 td1 ld1 vdd vss ring_load
+xld2 td2 ld2 vdd vss ring_load
+xld3 td3 ld3 vdd vss ring_load
 
 * stop timing
 * The gate may fall only while tap 29 is low, which is when n0 is high or has

@@ -8,41 +8,6 @@
 
 * Removed block by block as drawn layouts replace the schematics.
 
-.subckt talro_wire_ring n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
-+ n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 vss
-cn0  n0  vss 0.5f
-cn1  n1  vss 0.5f
-cn2  n2  vss 0.5f
-cn3  n3  vss 0.5f
-cn4  n4  vss 0.5f
-cn5  n5  vss 0.5f
-cn6  n6  vss 0.5f
-cn7  n7  vss 0.5f
-cn8  n8  vss 0.5f
-cn9  n9  vss 0.5f
-cn10 n10 vss 0.5f
-cn11 n11 vss 0.5f
-cn12 n12 vss 0.5f
-cn13 n13 vss 0.5f
-cn14 n14 vss 0.5f
-cn15 n15 vss 0.5f
-cn16 n16 vss 0.5f
-cn17 n17 vss 0.5f
-cn18 n18 vss 0.5f
-cn19 n19 vss 0.5f
-cn20 n20 vss 0.5f
-cn21 n21 vss 0.5f
-cn22 n22 vss 0.5f
-cn23 n23 vss 0.5f
-cn24 n24 vss 0.5f
-cn25 n25 vss 0.5f
-cn26 n26 vss 0.5f
-cn27 n27 vss 0.5f
-cn28 n28 vss 0.5f
-cn29 n29 vss 0.5f
-cn30 n30 vss 0.5f
-.ends talro_wire_ring
-
 * Tap wires run from the ring to three banks.
 .subckt talro_wire_tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vss
@@ -158,8 +123,6 @@ xbank_t tot_clk t0 t2 t4 t6 t8 t10 t12 t14 t16 t18 t20 t22 t24 t26 t28 t30 a0
 + bank_tot
 
 * wires
-xwire_ring n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18
-+ n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 vss talro_wire_ring
 xwire_tap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 + t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vss talro_wire_tap
 xwire_count a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 vss talro_wire_count
