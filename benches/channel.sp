@@ -86,11 +86,13 @@ xpixel hit clk test_mode ring_run a0 lclk supply 0 talro_pixel
 
 * Kit devices pulled on at the end of the ramp set the start latch, the TOT
 * latch and counter chain A to 3 and clear the token, as a power-up could leave
-* them.
+* them. A copy of the start latch's device, held off, loads the clock side's
+* copy of the same node, so that the small latch gates see equal loads.
 vforce force 0 pwl(0 0 {tramp - 2n} 0 {tramp - 1.9n} {vdd} {tramp - 0.5n} {vdd} {tramp - 0.4n} 0)
 vforceb force_b 0 pwl(0 {vdd} {tramp - 2n} {vdd} {tramp - 1.9n} 0 {tramp - 0.5n} 0 {tramp - 0.4n} {vdd})
 xftoken xpixel.xtalro.xsteering.xtc.net2 force_b supply supply sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xfstart xpixel.xtalro.xreceiver.set_n   force 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfcopy  xpixel.xtalro.xsteering.set_n   0     0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xftot   xpixel.xtalro.xreceiver.tset_n  force 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xfa0    xpixel.xtalro.xcounter.xa0.qb   force 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xfa1    xpixel.xtalro.xcounter.xa1.qb   force 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -8,14 +8,14 @@
 
 * Copy of the clock's Schmitt trigger, so hit and clock see the same input delay.
 .subckt receiver_schmitt in out vdd vss
-xp1  pm  in  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ stack, upper trip near 0.7 V
-xp2  sb  in  pm  vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xn2  sb  in  nm  vss sg13_lv_nmos w=0.4u  l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u   $ stack, lower trip near 0.5 V
-xn1  nm  in  vss vss sg13_lv_nmos w=0.4u  l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xpf  pm  sb  vss vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ hysteresis feedback
-xnf  nm  sb  vdd vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ hysteresis feedback
-xpo  out sb  vdd vdd sg13_lv_pmos w=0.8u  l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u   $ drives both latches
-xno  out sb  vss vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+xp1  pm  in  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ stack, upper trip near 0.8 V
+xp2  sb  in  pm  vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn2  sb  in  nm  vss sg13_lv_nmos w=0.2u  l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u   $ stack, lower trip near 0.4 V
+xn1  nm  in  vss vss sg13_lv_nmos w=0.2u  l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xpf  pm  sb  vss vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ hysteresis feedback, half the stack
+xnf  nm  sb  vdd vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ hysteresis feedback
+xpo  out sb  vdd vdd sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ one inverter and two small gates
+xno  out sb  vss vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends receiver_schmitt
 
 * ------------------------------------------------------------------------------
@@ -23,29 +23,38 @@ xno  out sb  vss vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u p
 * ------------------------------------------------------------------------------
 
 .subckt receiver_delay in out vdd vss
-xp1  d1  in  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ copy of the clock's delay D
-xn1  d1  in  vss vss sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xp2  d2  d1  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xn2  d2  d1  vss vss sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xp3  d3  d2  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xn3  d3  d2  vss vss sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xp4  d4  d3  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xn4  d4  d3  vss vss sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xp5  d5  d4  vdd vdd sg13_lv_pmos w=0.3u  l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xn5  d5  d4  vss vss sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xp6  out d5  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xn6  out d5  vss vss sg13_lv_nmos w=0.4u  l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xp1  d1  in  vdd vdd sg13_lv_pmos w=0.3u  l=0.2u  ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ copy of the clock's delay D
+xn1  d1  in  vss vss sg13_lv_nmos w=0.15u l=0.2u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xp2  d2  d1  vdd vdd sg13_lv_pmos w=0.3u  l=0.5u  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn2  d2  d1  vss vss sg13_lv_nmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xp3  d3  d2  vdd vdd sg13_lv_pmos w=0.3u  l=0.5u  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn3  d3  d2  vss vss sg13_lv_nmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xp4  out d3  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn4  out d3  vss vss sg13_lv_nmos w=0.2u  l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 .ends receiver_delay
+
+* ------------------------------------------------------------------------------
+* Start latch gate
+* ------------------------------------------------------------------------------
+
+* The clock side runs a copy of the start latch every period, so its gates
+* are small.
+.subckt receiver_nand a b y vdd vss
+xpa  y   a   vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ copy of the clock's latch gate
+xpb  y   b   vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xna  y   a   m   vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnb  m   b   vss vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends receiver_nand
 
 * ------------------------------------------------------------------------------
 * Ring start replica for the TOT bank clock
 * ------------------------------------------------------------------------------
 
 .subckt receiver_stage a b y vdd vss
-xpa  y a vdd vdd sg13_lv_pmos w=1.7u  l=0.13u ng=2 ad=0.323p as=0.578p pd=2.46u ps=4.76u   $ copy of the ring stage
+xpa  y a vdd vdd sg13_lv_pmos w=2.4u  l=0.13u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u   $ copy of the ring stage
 xpb  y b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xna  y a m   vss sg13_lv_nmos w=1.4u  l=0.13u ng=2 ad=0.266p as=0.476p pd=2.16u ps=4.16u
-xnb  m b vss vss sg13_lv_nmos w=2.8u  l=0.13u ng=2 ad=0.532p as=0.952p pd=3.56u ps=6.96u
+xna  y a m   vss sg13_lv_nmos w=1.6u  l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u
+xnb  m b vss vss sg13_lv_nmos w=6.4u  l=0.13u ng=2 ad=1.216p as=2.176p pd=7.16u ps=14.16u
 .ends receiver_stage
 
 .subckt receiver_tap a y vdd vss
@@ -107,10 +116,18 @@ xrdyn  ready_n ready start_n test_n vdd vss sg13g2_nand3_1
 
 * Start latch, two gates from the hit and cleared by re-arm. start carries
 * only its hold gate, one inverter and D, and everything else reads start_n.
-xset   set_n  hit_s  ready   vdd vss sg13g2_nand2_1
-xstart start  set_n  hold_n  vdd vss sg13g2_nand2_1
-xhold  hold_n start  rearm_b vdd vss sg13g2_nand2_1
+* The dummy gate copies the clock side's hold gate input on clk_s. The trim
+* inverter makes up for the synchroniser's clock inverter on the clock side,
+* whose lightly loaded output swings within the input edge and so draws more
+* Miller charge than the start inverter does. It slows start by about 12 ps
+* at typical (probe of both paths through the channel, schematic).
+xset   hit_s  ready   set_n  vdd vss receiver_nand
+xstart set_n  hold_n  start  vdd vss receiver_nand
+xhold  start  rearm_b hold_n vdd vss receiver_nand
+xsdum  vss    hit_s   nc9    vdd vss receiver_nand
 xstn   start_n start vdd vss sg13g2_inv_1
+xtrp   trim   start vdd vdd sg13_lv_pmos w=0.2u  l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u   $ latency trim
+xtrn   trim   start vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ minimum
 
 * ring start through replicas of D, both token gates, the bank clock wire and
 * the bank buffer
@@ -124,10 +141,12 @@ xstop  stop_n  b_done  tot vdd vss sg13g2_nand2_1
 xen    en      start_b stop_n ring_run vdd vss sg13g2_a21o_1
 
 * TOT latch, set by the first fall of the hit after a start and held until
-* the token's re-arm stage clears, so that the pixel reads it with the stamps
+* the token's re-arm stage clears, so that the pixel reads it with the stamps.
+* Its gates are the start latch's, so that tot enters its copy of D with the
+* edge that start has.
 xtset  tset_n start_n hit_n vdd vss sg13g2_nand2b_1
-xtot   tot    tset_n thold_n vdd vss sg13g2_nand2_1
-xthold thold_n tot   tot_rb  vdd vss sg13g2_nand2_1
+xtot   tset_n thold_n tot    vdd vss receiver_nand
+xthold tot    tot_rb  thold_n vdd vss receiver_nand
 xtrb   tot_rb start_n rearm_b vdd vss sg13g2_nand2_1
 xtval  tot_valid tot vdd vss sg13g2_buf_2
 

@@ -106,8 +106,11 @@ the finding, and that part stands in signoff/pending.
        6e-6 of hits give a late bank A clock that decodes as good.
      - medium
      - D is at least 15 time constants plus the token's set-up at slow and
-       cold (546 ps there in the schematic).
-     - The bisection run at slow and cold is not built yet.
+       cold. The time constant came out at 224 ps there, not 30 ps, so the
+       fix does not hold (design failure 15).
+     - The synchroniser bench and its sync_margin row at slow, at both
+       temperature ends. It fails, by 3.2 ns at slow and cold, and stands
+       in signoff/pending.
    * - 10
      - The channel run would exceed the default time-out, and CI was
        under-counted.

@@ -174,3 +174,22 @@ clocks within 4 ps of gear integration at reltol 1e-4, where gear at 3e-4
 was 2% off and gear at 1e-3 4% (schematic, plain ngspice on copies of the
 channel deck). The ring bench now measures transitions 31 to 93 after its
 start and stops once the counter has seen the last of them.
+
+15. Synchroniser time constant far above its estimate (open)
+------------------------------------------------------------
+
+Delay D was sized for 15 synchroniser time constants at slow and cold on the
+assumption of about 30 ps. The synchroniser bench, which bisects the hit time
+onto the synchroniser's balance point, gives 224 ps at slow, 1.08 V and
+-20 C, 113 ps at slow, 47 ps at typical and 26 ps at fast (schematic). At the
+balance point the latch nodes sit near mid-supply, where the slow devices at
+1.08 V and -20 C are barely above threshold. A pair of minimum inverters with
+no other load gives 120 ps there (probe, schematic), so no flip-flop of this
+kit comes near 30 ps. With D 547 ps and 422 ps from clk_l to busy, a hit
+within 18.7 ps of the balance point, 3e-3 of hits at random times, gives a
+late bank A clock and a wrong TOA at slow and cold (1.3 ps, 2e-4 of hits, at
+typical). Fifteen time constants would need D near 3.8 ns at slow and cold.
+That is more than half a clock period, so the synchroniser would change busy
+while the previous clk_d is still high, and the plain AND token gate would
+pass a runt. The sync_margin row stands, unmet, until the architecture
+changes.
