@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  ?= signoff/talro.toml
 
-.PHONY: all test channel vdd-sweep crossings signoff clean
+.PHONY: all test channel vdd-sweep crossings sampler-array signoff clean
 
 all: cosim
 
@@ -49,6 +49,13 @@ crossings: cosim
 	    --samples 0 --out build/signoff/crossing_slow_cold
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner fast --at vdd=1.08 --at temp=85 \
 	    --samples 0 --out build/signoff/crossing_fast_hot
+
+# The aperture spread of 32 samplers, each with its own mismatch, at the three
+# corners with two mismatch draws each. It is the sampler term of the bin
+# sigma budget, kept out of CI for its 40 min of CPU time.
+sampler-array: cosim
+	$(SIGNOFF) sim $(CONFIG) sampler_array --corner typical,slow,fast --samples 2 \
+	    --out build/signoff/sampler_array
 
 signoff: cosim layout
 	for config in signoff/*.toml; do \

@@ -41,8 +41,8 @@ cqh   q_high 0 5f
 
 * Every inner node and the output start at mid-supply. The held nodes are
 * tipped by 15% of the supply each way, so that one sampler settles to each rail.
-.ic v(xlow.x)={vdd/2}  v(xlow.y)={vdd/2}  v(xlow.qb)={0.65*vdd}  v(q_low)={vdd/2}
-.ic v(xhigh.x)={vdd/2} v(xhigh.y)={vdd/2} v(xhigh.qb)={0.35*vdd} v(q_high)={vdd/2}
+.ic v(xlow.x)={vdd/2}  v(xlow.y)={vdd/2}  v(xlow.qb)={0.65*vdd}  v(xlow.qk)={vdd/2}  v(q_low)={vdd/2}
+.ic v(xhigh.x)={vdd/2} v(xhigh.y)={vdd/2} v(xhigh.qb)={0.35*vdd} v(xhigh.qk)={vdd/2} v(q_high)={vdd/2}
 
 .tran 10p {tstop}
 

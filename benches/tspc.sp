@@ -4,12 +4,15 @@ TSPC sampler aperture and clock to output delay
 * tspc.sp  Sampler aperture, skew and clock to output
 * ==============================================================================
 
+* tap inverter and tap load of the ring
+.include $ROOT/circuits/ring.spice
+
 .param rise = 1
 .param tdat = 3n
 .param tclk = 3n
 .param thigh = 3.125n
 .param tstop = 15.5n
-.param cbank = 187f
+.param cbank = 282f
 .csparam supply = {vdd}
 
 * ------------------------------------------------------------------------------
@@ -39,9 +42,8 @@ xnode node    dat_p vdd vdd 0 sg13g2_nand2_2
 xnext next    node  vdd vdd 0 sg13g2_nand2_2
 cnode node 0 3f
 
-* tap inverter
-xtp   d node vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ ring tap size
-xtn   d node 0   0   sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ ring tap size
+* tap inverter of the ring
+xtap  node  d   vdd 0 ring_tap
 
 * ------------------------------------------------------------------------------
 * Tap loads
@@ -52,8 +54,7 @@ xsb   d 0 qbank_b vdd 0 tspc
 xst   d 0 qbank_t vdd 0 tspc
 
 * counter input
-xlp   load_n d vdd vdd sg13_lv_pmos w=0.2u  l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u   $ counter input gate
-xln   load_n d 0   0   sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ counter input gate
+xload d     load_n vdd 0 ring_load
 
 * tap wire
 cd    d 0 5f
@@ -62,8 +63,8 @@ cd    d 0 5f
 * Sampler under test with the bank clock buffer
 * ------------------------------------------------------------------------------
 
-* The other 40 samplers of the bank (3.9 fF each) and the 30 fF spine wire are
-* lumped.
+* The other 40 samplers of the bank (6.3 fF each, bank clock bench at typical,
+* schematic) and the 30 fF spine wire are lumped.
 xbuf0 clk_1   clk   vdd 0 sg13g2_inv_2
 xbuf1 clk_2   clk_1 vdd 0 sg13g2_inv_4
 xbuf2 clk_3   clk_2 vdd 0 sg13g2_inv_16

@@ -105,17 +105,21 @@ xn y a vss vss sg13_lv_nmos w=0.62u l=0.13u ad=0.211p as=0.211p pd=1.92u ps=1.92
 .ends steering_tap
 
 * Enable gate, ring gate, stage 0 and tap 0, each with the load it has in the
-* channel. The ring gate is entered on B1 with A1 low, as at a start. With the
-* replica alone, the bank clock would reach the samplers about 26 ps ahead of
-* the ring's first transition (the channel bench's +42 ps at typical less the
-* 68 ps of the two inverters it had here, probe of this path, schematic), so the gate
-* node carries one more stage input and one tap input, which delay it by that
-* much at typical and track it over the corners as gate delays do.
+* channel. The ring gate is entered on B1 with A1 low, as at a start. The gate
+* node carries three more tap inputs, which delay the bank clock by the time
+* the samplers take to decide and track it over the corners as gate delays
+* do. A stage input and one tap input stood here while the samplers decided
+* ahead of their clock; with the master-slave sampler the channel then decoded
+* every TOA 0.53 to 0.69 LSB late, and with the tap input alone 0.47 to 0.67
+* LSB early, so the stage input was worth 1.0 to 1.24 LSB at the three
+* corners (channel bench, extracted ring). Two more tap inputs are half the
+* stage input's gate area.
 .subckt steering_path in out vdd vss
 xen   en   in  vdd  vss  vdd vss sg13g2_a21o_1
 xgate gate vss vdd  en   vdd vss sg13g2_a21o_1
-xlst  vdd  gate nc2  vdd vss steering_stage   $ load, 20 ps at typical
-xltap gate nc3  vdd vss steering_tap          $ load, 6 ps at typical
+xltap gate nc3  vdd vss steering_tap          $ trim load, 6 ps at typical
+xltb  gate nc2  vdd vss steering_tap          $ trim load
+xltc  gate nc4  vdd vss steering_tap          $ trim load
 xst   vdd  gate node vdd vss steering_stage
 xnext node vdd nc1  vdd vss steering_stage
 xtap  node out  vdd vss steering_tap

@@ -1,32 +1,51 @@
 * ==============================================================================
-* tspc.spice  Rising-edge TSPC sampler with static hold
+* tspc.spice  Rising-edge sampler with static hold
 * ==============================================================================
+
+* The master follows d while clk is low and is cut from d at the rising edge.
+* Its own latch then decides, and a slave latch takes the decision while clk
+* is high and holds it statically while clk idles low.
 
 .subckt tspc d clk q vdd vss
 
-* input latch, open while clk is low
-xpd  dn  d   vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ data pull-up, small d load
-xpc  x   clk dn  vdd sg13_lv_pmos w=1.3u  l=0.13u ad=0.442p as=0.442p pd=3.28u ps=3.28u   $ closes the latch, evens rise and fall aperture
-xnh  x   y   xn  vss sg13_lv_nmos w=0.15u l=0.3u  ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ lets go of x once y falls
-xnd  xn  d   vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ data pull-down, small d load
+* local clock phases
+xcp  clkb clk  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ slow rise, clkb only has to be low by the next edge
+xcn  clkb clk  vss vss sg13_lv_nmos w=1.2u  l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ fast fall, so the pull-down cut follows the pull-up cut closely
+xdp  clkd clkb vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ latch enable after both cuts
+xdn  clkd clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* precharged stage
-xpp  y   clk vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ precharge within T/2
-xnx  y   x   yn  vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ evaluate
-xnc  yn  clk vss vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ evaluate foot
+* Master input, open while clk is low. The clocked devices sit at the rails,
+* so their inner nodes stay put while the data toggles between hits.
+xpc  dn   clk  vdd vdd sg13_lv_pmos w=1.2u  l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ pull-up cut, sized with xnc for equal rise and fall aperture
+xpd  x    d    dn  vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ data pull-up, tap load as before
+xnd  x    d    xn  vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ data pull-down, tap load as before
+xnc  xn   clkb vss vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ pull-down cut, sized with xpc for equal rise and fall aperture
 
-* output stage
-xpy  qb  y   vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ pull-up
-xnk  qb  clk qn  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ clocked pull-down
-xny  qn  y   vss vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ pull-down
+* master latch, closed while clk is high
+xyp  y    x    vdd vdd sg13_lv_pmos w=0.27u l=0.13u ad=0.092p as=0.092p pd=1.22u ps=1.22u   $ trip point trims rising less falling aperture
+xyn  y    x    vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfp  fp   y    vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ minimum, light load on y
+xfcp x    clkb fp  vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfcn x    clkd fn  vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfn  fn   y    vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ minimum, light load on y
+
+* Slave, written from both master nodes while clk is high. The clocked devices
+* sit next to the slave nodes, so the load on x and y does not depend on the
+* held state and the aperture does not depend on the previous sample.
+xwy  wy   y    vss vss sg13_lv_nmos w=0.35u l=0.13u ad=0.119p as=0.119p pd=1.38u ps=1.38u   $ overpowers the keeper, equal gate load on x and y
+xwcy qb   clk  wy  vss sg13_lv_nmos w=0.35u l=0.13u ad=0.119p as=0.119p pd=1.38u ps=1.38u
+xwx  wx   x    vss vss sg13_lv_nmos w=0.35u l=0.13u ad=0.119p as=0.119p pd=1.38u ps=1.38u   $ overpowers the keeper, equal gate load on x and y
+xwcx qk   clk  wx  vss sg13_lv_nmos w=0.35u l=0.13u ad=0.119p as=0.119p pd=1.38u ps=1.38u
+
+* The slave nodes are undriven while clk is low. A minimum cross-coupled pair
+* holds them statically and regenerates a metastable pair to the rails.
+xkp1 qb   qk   vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ weak keeper
+xkn1 qb   qk   vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ weak keeper
+xkp2 qk   qb   vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ weak keeper
+xkn2 qk   qb   vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ weak keeper
 
 * output inverter
-xpo  q   qb  vdd vdd sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ 5 fF port
-xno  q   qb  vss vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ 5 fF port
-
-* qb floats while clk is low. Hold it with a weak feedback inverter, so the held
-* state is static and a metastable qb regenerates to a rail.
-xpf  qb  q   vdd vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ weak keeper
-xnf  qb  q   vss vss sg13_lv_nmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ weak keeper
+xpo  q    qb   vdd vdd sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u   $ 5 fF port
+xno  q    qb   vss vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ 5 fF port
 
 .ends tspc

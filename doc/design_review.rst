@@ -166,3 +166,64 @@ the circuits as built.
      - Decoder test of tot_valid low, and the long-hit bench: a 25 ns hit
        rising 200 ps before a clock edge, between a 5 ns and a 3 ns hit,
        with the project's goal of no wrong hit. Met at typical (schematic).
+
+3. Third review
+---------------
+
+A review of the first cut's corner results found the cases below. Each was
+worked through with the runs named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A whole sign-off run took 296 min of CPU and over 60 min of wall
+       time on 8 cores, with the channel bench at fast the longest run, and
+       the drawn ring and the model were still to come.
+     - high
+     - The long-hit case became hits 6 and 7 of the channel deck, the
+       channel and self-test decks integrate with the trapezoidal rule at
+       reltol 1e-3, the ring bench stops on its last measured
+       transition (design failure 14), and ngspice solves with KLU, which
+       took the ring bench at slow and -20 C from 569 to 141 s of CPU
+       (design failure 18).
+     - The whole run's wall and CPU time, and each bench's CPU time, in
+       the README.
+   * - R2
+     - At slow the samplers took a rising tap 28 ps later than a falling
+       one, so every TOA and calibration stamp decoded an even phase and
+       toa_error, function and long_hit failed there.
+     - high
+     - A master-slave sampler whose master is cut on both sides at the
+       clock edge (design failure 16).
+     - The sampler bench and its aperture_skew row at every corner (still
+       missed at slow and fast), and the channel bench at every corner with
+       the bank clock trim of design failure 17.
+   * - R3
+     - Single tap crossings moved by about 5 ps sigma at slow, so the ring
+       bins spread from 0.4 to 1.65 of the mean over the mismatch samples.
+     - high
+     - Tap inverter of twice the width, with the stage widened to keep the
+       extracted bin (design failure 13).
+     - The stage and tap array bench with its ring_sigma row, and the
+       ring_bins rows at slow and both temperature ends.
+   * - R4
+     - Power stood at 0.03024 mW against 0.03 mW on the schematic, with no
+       room left for the drawn ring's wiring.
+     - high
+     - Smaller Schmitt triggers, custom latch gates and synchroniser, and a
+       shorter delay D on the clock side, each copied on the hit side.
+     - The power row of the channel bench on the extracted ring.
+   * - R5
+     - The clock and hit paths' copies of the ring stage and tap inverter
+       were separate device lines, so a resize of the ring could leave the
+       paths unmatched without any check failing.
+     - medium
+     - None in the circuit. A unit test compares the copies with the ring.
+     - tests/test_replicas.py, which fails on any device that differs.

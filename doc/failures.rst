@@ -106,8 +106,8 @@ gone, and the ring gate's copy on the clock path carries one more stage input
 and one tap input as load instead, which add about 26 ps at typical (probe of
 the replica path at typical, slow and fast, schematic).
 
-10. Only even phases at the slow corner (open)
-----------------------------------------------
+10. Only even phases at the slow corner
+---------------------------------------
 
 The channel bench at slow decoded all twelve TOA and calibration phases of its
 six hits as even, and gave code differences of 124 and 126 but never 125,
@@ -115,9 +115,9 @@ with one hit 2.04 LSB off and 1.27 LSB rms (schematic). At typical four of the
 twelve phases were odd. A sampler takes a rising tap later than a falling one
 (10 ps at typical and 28 ps at slow in the sampler bench, schematic), and in
 the bank at slow the difference comes near one 50 ps bin, so every other bin
-is nearly empty. The fix, evening the sampler's rising and falling apertures
-at the slow corner, is not made yet; the rows it breaks stand in
-signoff/pending.
+is nearly empty. The master-slave sampler of note 16 and the bank clock trim
+of note 17 took the slow corner to 0.590 LSB rms with no hit off by more than
+1.32 LSB (channel bench, extracted ring).
 
 11. Ring bins read across a power-up pulse
 ------------------------------------------
@@ -193,3 +193,152 @@ That is more than half a clock period, so the synchroniser would change busy
 while the previous clk_d is still high, and the plain AND token gate would
 pass a runt. The sync_margin row stands, unmet, until the architecture
 changes.
+
+16. Rising taps taken later than falling ones
+---------------------------------------------
+
+The sampler bench gave a rising tap 10.3 ps (typical), 28.1 ps (slow) and
+0.25 ps (fast) more aperture than a falling one, 42.4 ps at slow and -20 C
+and 1.8 ps at fast, 1.08 V and 85 C (the last two from copies of the sampler
+bench, schematic). This is the cause of note 10. In the TSPC sampler the
+clock cut the first stage's pull-up at the edge, but its pull-down stayed open
+until the precharged node had fallen, so a rising tap could still win after
+the edge. The weak long-channel pull-down balanced the two only at the fast
+corner.
+
+The sampler is now a master-slave latch clocked from the bank clock alone.
+Both paths of the master are cut at the edge, the pull-down through a fast
+local clock inverter, and the master's own latch decides from the level left
+on its node. The slave's clocked devices sit next to its held nodes. With
+them on the other side, the aperture at slow depended on the previous sample
+by 10 ps (copy of the sampler bench without its loading pulse, schematic).
+The table below gives the rising less falling aperture of the sampler bench
+(schematic). The last column has the tap inverter of twice the width (note
+13), which drives the sampler in the channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - TSPC sampler
+     - Master-slave sampler
+     - Master-slave, wide tap
+   * - typical
+     - 10.3 ps
+     - -1.61 ps
+     - -0.14 ps
+   * - slow
+     - 28.1 ps
+     - 3.37 ps
+     - 4.88 ps
+   * - fast
+     - 0.25 ps
+     - -2.61 ps
+     - -2.68 ps
+   * - slow, -20 C
+     - 42.4 ps
+     - 11.0 ps
+     - 12.5 ps
+   * - fast, 1.08 V, 85 C
+     - 1.8 ps
+     - -2.99 ps
+     - -3.45 ps
+
+Three samplers were tried: the TSPC sampler with its weak long-channel
+pull-down, the master-slave sampler with the slave's clocked devices at the
+rails, and the master-slave sampler above, with the clocked devices next to
+the slave nodes and the master latch's PMOS widened to trim the trip point.
+The difference left grows with the gate delay toward slow and cold, and
+changes sign between slow and fast, so a trim of one device moves it at all
+corners alike and can't bring both inside 2 ps. The aperture_skew row stands
+in signoff/pending. The clock pin grew from 3.8 to 6.3 fF and the data input
+from 0.84 to 0.89 fF (bank clock bench at typical, schematic), and the
+aperture moved 26 ps later at typical (mean of rising and falling, sampler
+bench), which note 17 takes up.
+
+17. TOA decoded late, then early, with the master-slave sampler
+---------------------------------------------------------------
+
+With the master-slave sampler the channel decoded every TOA late, by 0.53,
+0.57 and 0.69 LSB on average at typical, slow and fast, and missed toa_error
+at slow (0.707 LSB rms) and fast (0.816) (channel bench, extracted ring). The
+bank clock's path held a stage input and a tap input as trim load on the ring
+gate copy, set while the samplers decided ahead of their clock. The table
+gives the three trims tried (channel bench at each corner, extracted ring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim load on the gate copy
+     - typical
+     - slow
+     - fast
+   * - stage input and tap input
+     - 0.567 LSB (mean +0.53)
+     - 0.707 LSB (mean +0.57)
+     - 0.816 LSB (mean +0.69)
+   * - tap input alone
+     - 0.512 LSB (mean -0.47)
+     - 0.731 LSB (mean -0.67)
+     - 0.713 LSB (mean -0.50)
+   * - three tap inputs
+     - 0.590 LSB (mean +0.47)
+     - 0.590 LSB (mean -0.30)
+     - 0.383 LSB (mean -0.19)
+
+The three tap inputs meet toa_error at the three corners, with 0.01 LSB to
+spare at typical and slow. The errors move in whole codes: at typical four of
+the six bench hits lie within 0.05 bin of each other modulo the bin, so they
+decode 0.4 LSB late or 0.6 LSB early together, and no trim takes the rms much
+below 0.5 LSB there. At fast, 1.08 V and 85 C (make crossings) the channel
+gave 0.794 LSB rms, with two hits 1.54 and 0.95 LSB late whose calibration
+stamps counted 198 codes per period where the others counted 199. A one-code
+error in the calibration scales the TOA by 0.5%, which at a 4.9 ns TOA is 0.8
+LSB. That case stands in signoff/pending.
+
+18. Ring bench four times slower at slow and cold
+-------------------------------------------------
+
+The ring bench took 8 to 9 min of CPU per run at slow and -20 C against 2.5
+min at slow and 85 C, for the same simulated time and nearly the same number
+of time points (2360 and 2353). The default sparse solver chose its pivot
+order from the first matrix values, and at -20 C that order had 85,236
+fill-in entries against 7,792, so matrix factoring took 396 of 569 s. KLU
+orders the matrix by its structure alone: 2,767 fill-ins and 141 s at -20 C,
+140 s at 85 C, with the same bins to all printed digits (copies of the ring
+bench at both temperatures, extracted ring, with rusage). Both sign-off
+configurations now run ngspice with KLU.
+
+19. Extracted ring bins alternate (open)
+----------------------------------------
+
+The extracted ring's 62 bins alternate short and long, from 0.864 to 1.123 of
+the mean at typical, 0.902 to 1.084 at slow and 0.860 to 1.127 at fast, where
+the schematic ring with estimated wire loads gave 0.945 to 1.055 at typical
+(ring bench). The node and tap wiring is even (spreads of 3.67% and 3.75%,
+ring capacitance bench), so the alternation does not come from one node's
+wire. The short and long bins follow the direction of the node transition
+that ends them, and odd and even taps differ in their load: every other tap
+drives a bank T sampler, the others a dummy gate. Removing the coupling
+between the dummy and the tap wires left the alternation unchanged, and the
+rest of its cause is not found yet. It is a systematic DNL term of about 0.13
+LSB, which the model of the next part must carry; the ring_bins rows are met
+with it.
+
+20. Sampler aperture sigma over the bin budget (open)
+-----------------------------------------------------
+
+The DNL of 200 rings needs a per-bin mismatch sigma near 0.12 LSB. The ring's
+stages and taps give 0.059 to 0.068 LSB (stage and tap array bench,
+schematic), and the two samplers of every bin the rest. Three samplers were
+measured at fast, where the bin is smallest (sampler array bench, 32
+samplers, two mismatch draws each, schematic): the TSPC sampler gave 2.9 ps
+of aperture sigma, the master-slave sampler 2.2 to 2.4 ps rising and 1.5 to
+1.6 ps falling, and a copy with the master's data, clock-cut and latch
+devices at twice the width 1.5 to 1.8 ps rising and 1.05 ps falling. The
+budget is 1.4 ps. The third doubles the gate area that each tap drives in
+three banks, and was not taken into the channel. The sampler's data devices
+are near minimum size (0.3 and 0.15 um), and the kit's 4 nm width and 2 nm
+length sigma hold whatever the area, so the next step is longer data devices
+with the tap inverter sized for their load. The budget stands in
+signoff/pending.

@@ -27,112 +27,190 @@ into calibrated TOA and TOT.
         self-test logic (rtl/talro_selftest.sv) ──► ring_run, st_count, st_pass
 ```
 
+The ring is drawn (layout/ring.py, picture in doc/ring_layout.png): 31
+stages, their tap inverters, the dummy and bank T load gates, in two folded
+rows of unit slices with a dummy slice at each row end, 1889.7 um². Every
+channel bench simulates this ring extracted (capacitance only, by the sign-off
+command), with the banks, counter, receiver and steering as schematics and
+their wires as estimated loads.
+
 ## 2. Results
 
-The table below holds the figures measured so far. Every figure comes from the
-schematic with estimated wire loads, from the run named beside it. No block is
-drawn yet, so no figure is extracted, and the model is not built yet.
+Each figure below names its bench and view. "Extracted ring" means the drawn
+ring's extraction with the other blocks as schematics; "schematic" means no
+drawn block takes part. The model is not built yet, so no figure comes from
+it. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C; fast is ff, 1.32 V,
+-20 C.
 
-| Row or figure | Limit | Typical | Slow | Fast | Run |
+### 2.1 Specification rows and project rows
+
+| Row or figure | Limit | Typical | Slow | Fast | Bench and view |
 |---|---|---|---|---|---|
-| TOA bin, ring.bin_ps | at most 60 ps | 31.50 ps | 49.26 ps | 21.53 ps | ring bench, schematic |
-| smallest and largest bin over mean, no mismatch | | 0.945, 1.055 | 0.974, 1.026 | 0.920, 1.080 | ring bench, schematic |
-| the same over 10 mismatch samples at -20 C and 85 C, ring_bins_low and ring_bins_high | 0.5 to 1.5 at slow | | 0.395, 1.651 | | ring bench, schematic |
-| TOA error, channel.toa_rms_lsb | at most 0.6 LSB | 0.378 LSB (mean -0.010) | 1.269 LSB (mean +0.536) | 0.317 LSB (mean -0.075) | channel bench, schematic |
-| TOT error, channel.tot_rms_ps | at most 100 ps | 29.4 ps (mean +0.1) | 34.3 ps (mean -14.7) | 13.2 ps (mean -10.5) | channel bench, schematic |
-| hits wrong, channel.bad_hits | 0 | 0 | 1 (TOA +2.04 LSB) | 0 | channel bench, schematic |
-| start-up, channel.armed_ns | at most 40 ns | 21.07 ns | 21.80 ns | 20.67 ns | channel bench, schematic |
-| power, channel.power_mw | at most 0.03 mW at typical | 0.03024 mW | 0.02156 mW | 0.04204 mW | channel bench, schematic |
-| quiescent power and mean hit energy | | 16.48 uW, 13.76 pJ | 12.98 uW, 8.58 pJ | 20.98 uW, 21.07 pJ | channel bench, schematic |
-| self-test count error, selftest.count_error | at most 1 count | 0.20 (count 13) | 0.83 (count 9) | 0.19 (count 19) | selftest bench, schematic |
-| self-test flag errors, selftest.flag_errors | 0 | 0 | 0 | 0 | selftest bench, schematic |
-| hit still high at re-arm, long_hit.wrong_hits | 0 (project's row) | 0 | 1 (hit 2, TOA +2.04 LSB) | 0 | long-hit bench, schematic |
-| sampler aperture, rising less falling | | 10.3 ps | 28.1 ps | 0.25 ps | sampler bench, schematic |
-| sampler clock to output | | 214 ps | 352 ps | 135 ps | sampler bench, schematic |
-| held samplers from mid-supply, bank_hold.hold_channel_nw | at most 1000 nW (project's row) | 29 nW | 23 nW | 64 nW | sampler hold bench, schematic |
-| bank sampling errors, bank_clock.bank_wrong_bits | 0 (project's row) | 0 | 0 | 0 | bank clock bench, schematic |
+| TOA bin, toa_bin | at most 60 ps | 30.66 ps | 48.85 ps | 20.55 ps | ring, extracted ring |
+| smallest and largest bin over mean, no mismatch | | 0.864, 1.123 | 0.901, 1.087 | 0.860, 1.127 | ring, extracted ring |
+| ring_bins_low over 10 mismatch samples | at least 0.5 at slow | | 0.730 to 0.860 at -20 C, 0.729 to 0.845 at 85 C | | ring, extracted ring |
+| ring_bins_high over 10 mismatch samples | at most 1.5 at slow | | 1.218 to 1.294 at -20 C, 1.192 to 1.270 at 85 C | | ring, extracted ring |
+| TOA error, toa_error | at most 0.6 LSB | 0.590 LSB (mean +0.47) | 0.590 LSB (mean -0.30) | 0.383 LSB (mean -0.19) | channel, extracted ring |
+| TOT error, tot_error | at most 100 ps | 16.6 ps (mean +9.4) | 55.8 ps (mean -17.4) | 17.3 ps (mean -10.8) | channel, extracted ring |
+| hits wrong, function and function_typical | 0 | 0 | 0 | 0 | channel, extracted ring |
+| hit still high at re-arm, long_hit | 0 (project) | 0 | 0 | 0 | channel, extracted ring |
+| start-up, startup | at most 40 ns | 21.18 ns | 21.98 ns | 20.75 ns | channel, extracted ring |
+| power, power | at most 0.03 mW at typical | 0.02837 mW | 0.01954 mW | 0.04048 mW | channel, extracted ring |
+| quiescent power and mean hit energy | | 11.15 uW, 17.22 pJ | 8.62 uW, 10.93 pJ | 14.36 uW, 26.13 pJ | channel, extracted ring |
+| codes per clock period | | 200.03 | 127.11 | 289.66 | channel, extracted ring |
+| self-test count error, selftest_count | at most 1 count | 0.06 (count 13) | 0.80 (count 9) | 0.62 (count 20) | selftest, extracted ring |
+| self-test flag errors, selftest_flag | 0 | 0 | 0 | 0 | selftest, extracted ring |
+| hit 2 ns after test mode, selftest_then_hit | 0 (project) | 0 | 0 | 0 | selftest, extracted ring |
+| node and tap wiring spread, node_spread and tap_spread | at most 6% (project) | 3.67%, 3.75% | | | ring capacitance command, extracted ring |
+| ring stage and tap bin sigma, ring_sigma | at most 0.07 LSB (project) | 0.061 to 0.063 LSB | 0.065 to 0.068 LSB | 0.059 LSB | stage and tap array, schematic |
+| sampler aperture rising less falling, aperture_skew | -2 to 2 ps (project) | -0.14 ps | 4.88 ps | -2.68 ps | sampler, schematic |
+| sampler clock to output | | 202 ps | 340 ps | 134 ps | sampler, schematic |
+| held samplers from mid-supply, sampler_hold | at most 1000 nW (project) | 34.0 nW | 25.9 nW | 60.5 nW | sampler hold, schematic |
+| bank sampling errors, bank_sampling | 0 (project) | 0 | 0 | 0 | bank clock, schematic |
+| synchroniser margin, sync_margin | at least 0 at slow (project) | | -3230 ps at -20 C, -1488 ps at 85 C | | synchroniser, schematic |
+| synchroniser time constant | | 52.5 ps at -20 C, 41.3 ps at 85 C | 224 ps at -20 C, 113 ps at 85 C | 25.9 ps at -20 C, 21.9 ps at 85 C | synchroniser, schematic |
 
-Each typical figure comes from `signoff sim signoff/talro.toml BENCH --corner
-typical` on the committed circuits; the slow and fast figures from the same
-command with `--corner slow` or `--corner fast`, and for the ring with
-`--samples 0` (no mismatch); the ring's mismatch figures from `--corner slow`
-with the rows' own samples and temperatures. The TOT offset K_T in talro/constants.py was set
+The stretch rows of the specification are not met: the bin at typical is
+30.66 ps against 30 ps (toa_bin_stretch), and the TOA error at typical 0.590
+LSB against 0.45 LSB (toa_error_stretch).
+
+The rows of the extracted ring come from `signoff run signoff/ring.toml`
+(SIGNOFF PASS: DRC clean, 318 devices and 65 ports matched by LVS, 313.7 fF of
+wiring) and from `signoff sim signoff/talro.toml BENCH --corner CORNER` on the
+committed circuits, the ring's mismatch rows with `--corner slow --at
+temp=-20` or `--at temp=85` and `--samples 10`. The channel's TOA errors move
+in whole codes: at typical four of the six bench hits lie within 0.05 bin of
+each other modulo the bin, so they decode together 0.4 LSB late or 0.6 LSB
+early (design failure 17). The TOT offset K_T in talro/constants.py was set
 from an earlier channel run at typical with the same six hits, so the typical
-TOT error is not a held-out figure. The slow corner's TOA misses come from the
-samplers: at slow every TOA and calibration phase decoded even. The sampler
-bench gives a rising tap 28 ps more aperture than a falling one at slow, and
-the even phases point to a difference near one 50 ps bin in the bank, which
-leaves every other bin nearly empty.
+TOT error is not a held-out figure.
 
-The channel decodes a bin of 31.89 ps at typical, where the ring bench gives
-31.50 ps. The channel bench runs with a 20 ps largest time step and the ring
-bench with 4 ps. Copies of the ring bench with 10 ps and 20 ps largest steps
-gave 31.95 and 31.93 ps at typical, and one with 2 ps gave 31.41 ps (schematic;
-`signoff sim` at typical on copies of benches/ring.sp with only the .tran line
-changed), so the step size accounts for the difference. The TOA
-and TOT are ratios to the bin that the same hit measures, so the difference
-does not enter their errors.
+The rows not met, aperture_skew and sync_margin, the mismatch budget below and
+the case at fast, 1.08 V and 85 C stand in signoff/pending with their design
+failure notes.
 
-The ring's mismatch figures and the self-test's slow and fast figures come
-from the earlier versions of their benches (ring started 4 ns after a supply
-ramp; self-test window swept over 19 fixed values), in the sign-off run of
-commit 6b04343. The present versions were run at typical, and the ring also at
-slow without mismatch, with the same figures; they were not run again at the
-other corners or with mismatch.
+### 2.2 Mismatch budget of one bin
 
-The specification's rows that are not met, and the parts not built yet, are
-listed in signoff/pending, which CI prints.
+The TOA DNL over 200 rings, about 12,400 bins, needs a per-bin mismatch sigma
+near 0.12 LSB. A bin lies between two tap crossings of opposite direction,
+each taken by its own sampler, so the sampler term is the root sum of squares
+of the rising and falling aperture sigma. Each term comes from a block run
+with many mismatch-drawn instances in one deck: the stage and tap array bench
+(32 ring units, two draws) and the sampler array bench (32 samplers on one
+ramp, two draws, `make sampler-array`), both schematic. The bins are those of
+the extracted ring.
+
+| Term | Typical | Slow | Fast |
+|---|---|---|---|
+| bin of the extracted ring | 30.66 ps | 48.85 ps | 20.55 ps |
+| stage and tap crossings | 0.061 to 0.063 LSB | 0.065 to 0.068 LSB | 0.059 LSB |
+| sampler aperture sigma, rising tap | 3.6 to 4.1 ps | 7.4 ps | 2.2 to 2.4 ps |
+| sampler aperture sigma, falling tap | 2.5 to 2.7 ps | 4.2 to 4.8 ps | 1.5 to 1.6 ps |
+| two samplers of one bin | 0.153 LSB | 0.176 LSB | 0.136 LSB |
+| total sigma per bin | 0.165 LSB | 0.188 LSB | 0.148 LSB |
+| budget | 0.12 LSB | 0.12 LSB | 0.12 LSB |
+
+Two systematic terms add to every bin beside the sigma: the sampler's rising
+less falling aperture (-0.14, 4.88 and -2.68 ps, that is 0.005, 0.10 and 0.13
+LSB) and the extracted ring's alternation of short and long bins (0.864 to
+1.123 of the mean at typical, design failure 19). The samplers hold most of the
+sigma; design failure 20 gives the three samplers tried.
+
+### 2.3 Design review runs
+
+- Synchroniser time constant by bisection (design review, case 9): the
+  synchroniser bench bisects the hit time onto the synchroniser's balance
+  point and gives 224 ps at slow and -20 C, so delay D (547 ps) is 3230 ps
+  short of 15 time constants and the token gate's set-up. The sync_margin row
+  stands unmet (design failure 15).
+- Supply sweep for the worst calibration fraction (design review, case 3):
+  `make vdd-sweep` runs the channel at typical at 1.2000, 1.2008, 1.2016 and
+  1.2024 V, where the codes per clock period are 200.03, 200.36, 200.61 and
+  200.85 (channel bench, extracted ring). The TOA error is 0.590, 0.529,
+  0.477 and 0.296 LSB and the TOT error 16.6, 21.6, 35.7 and 24.7 ps, with no
+  wrong hit. The fraction nearest one half, 0.61 at 1.2016 V, gives 0.477 LSB
+  and 35.7 ps, so the calibration's rounding is not the worst case at
+  typical.
+- A hit straight after a self-test (first review, case 1): the self-test
+  bench ends test mode and sends a hit 2 ns later, decoded as the
+  selftest_then_hit row; no wrong hit at any corner.
+- Replicas of the ring stage and tap inverter: tests/test_replicas.py fails
+  when a device line of the copies in circuits/receiver.spice and
+  circuits/steering.spice differs from the ring's.
+
+### 2.4 Crossings
+
+`make crossings` runs each block's shortest bench once at ss, 1.08 V, -20 C
+and at ff, 1.08 V, 85 C: the sampler, bank clock, sampler hold and ring
+benches, and the channel for the receiver and the steering (extracted ring,
+others schematic). The design uses no resistor or capacitor of the kit, so
+the passive crossing has nothing to move.
+
+| Figure | ss, 1.08 V, -20 C | ff, 1.08 V, 85 C |
+|---|---|---|
+| TOA bin | 49.02 ps | 30.74 ps |
+| TOA error | 0.557 LSB | 0.794 LSB, missed |
+| TOT error | 40.3 ps | 29.5 ps |
+| hits wrong, long hit wrong | 0, 0 | 0, 0 |
+| start-up | 21.92 ns | 21.21 ns |
+| power | 0.01948 mW | 0.02636 mW |
+| sampler aperture rising less falling | 12.5 ps, missed | -3.45 ps, missed |
+| held samplers from mid-supply | 1.3 nW | 932.5 nW |
+| bank sampling errors | 0 | 0 |
+
+At ff, 1.08 V and 85 C two hits decode 1.54 and 0.95 LSB late because their
+calibration stamps counted one code less per period than the other hits; this
+case stands in signoff/pending (design failure 17). The held samplers' 932.5
+nW there is leakage, 7% under the project's 1000 nW row.
 
 ## 3. Sign-off
 
 The project needs the sign-off command `signoff`, installed on the machine
-and run by CI on every configuration in signoff/. It judges the benches
-against the specification's limits in signoff/talro.limits.toml, which is a
-copy of the locked file. Only a run whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+and run by CI on every configuration in signoff/: signoff/talro.toml for the
+channel and signoff/ring.toml for the drawn ring. It judges the benches
+against the specification's limits in signoff/talro.limits.toml and
+signoff/ring.limits.toml, which are copies of locked files. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in signoff/pending, which CI prints.
+
+Planted faults, each a patch that the sign-off command applies to a copy:
+tests/faults/sampler_keeper_width.patch types one keeper of the sampler's
+slave ten times too wide, which bank_sampling catches, and
+tests/faults/stop_lane_on_metal2.patch leaves the stop wire from tap 29's load
+gate on Metal2, along the tap wires of taps 29 and 30, which tap_spread
+catches.
 
 ## 4. Commands
 
-The channel bench at the typical corner, printing each hit's true and decoded
-TOA and TOT:
+    make test            # unit tests, as CI runs them before sign-off
+    make layout          # draw the ring into build/layout/ring.gds
+    make layout-picture  # redraw doc/ring_layout.png
+    make channel         # channel bench at typical, with each hit's decode
+    make vdd-sweep       # channel at typical over four supplies 0.8 mV apart
+    make crossings       # shortest benches at the two crossings
+    make sampler-array   # sampler aperture spread at the three corners
+    make signoff         # every sign-off configuration, as CI runs it
 
-    make channel
+The tests use the Verilator co-simulation library that `make cosim` builds,
+and the channel benches the drawn ring, so `make layout` comes before any
+bench. CI runs .ci/run, which installs what it uses, builds both, runs `make
+test` and then `signoff run` on each configuration.
 
-The tests, which CI runs through .ci/run before `signoff run`:
+## 5. Time
 
-    make test
+Each bench's CPU time at each corner, and the whole CI run's wall and CPU
+time, are measured on a clean clone.
 
-## 5. Bench CPU time
-
-Each bench's CPU time for one run at the typical corner is listed below. The
-minutes setting of each bench in signoff/talro.toml allows for the slow corner.
-
-| Bench | Simulated | CPU time at typical | Minutes set |
-|---|---|---|---|
-| ring | from the operating point, 1 ns and 11.2 ns of running ring, 4 ps steps | 4.3 min | 30 |
-| channel | ramp, 40 clock periods, six hits | 42 min alone, 57 min with seven other runs | 240 |
-| selftest | ramp, self-test and 5 window cases around the reported count | 38 min of wall time with up to four other runs | 240 |
-| long_hit | ramp, 22 clock periods, three hits | 28 min with seven other runs | 120 |
-| tspc | one sampler, aperture search | 1.4 min | 5 |
-| bank_clock | edge and TOT banks with their clock buffers | 1.4 min | 5 |
-| bank_hold | two samplers held from mid-supply | 0.4 min | 2 |
-
-At slow and at fast, each with seven other runs on the machine, the channel
-took 47 and 70 min, the self-test bench (with its earlier 19-step window sweep,
-274 ns) 60 and 83 min and the long-hit bench 25 and 39 min of CPU time. The
-self-test bench now simulates 162 ns; its slow and fast times have not been
-measured again. The ring's mismatch rows add 20 ring runs at slow, and the
-planted fault reruns the ring at each corner.
 
 ## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE file per block, and the channel top |
+| layout/ | the ring's layout script |
 | rtl/ | the self-test logic |
-| benches/ | ngspice decks and the co-simulation wrapper |
-| talro/ | decoder, bench stimulus and the channel bench's figures |
+| benches/ | ngspice decks, the pixel-side load and the co-simulation wrapper |
+| talro/ | decoder, bench stimulus, the benches' figures and the ring capacitance command |
 | tests/ | unit tests, test inputs (cases) and planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| doc/ | design review, design failures, layout picture |
