@@ -194,6 +194,16 @@ while the previous clk_d is still high, and the plain AND token gate would
 pass a runt. The sync_margin row stands, unmet, until the architecture
 changes.
 
+Three synchronisers were tried. The kit's flip-flop with D sized for an
+assumed 30 ps time constant had no bench of its own. The custom master-slave
+latch above gives 224 ps at slow and -20 C, and a copy of it with the master's
+regenerating pair and feedback devices three times as wide gives 130 ps at
+slow and -20 C and 72 ps at slow and 85 C, margins of -1832 and -881 ps
+(synchroniser bench on a copy of the circuits, schematic). Fifteen time
+constants of 130 ps are still 1.95 ns, so the wider pair was not taken into
+the channel. A latch that regenerates from the rails, where the slow devices
+at 1.08 V have their full overdrive, is the next step.
+
 16. Rising taps taken later than falling ones
 ---------------------------------------------
 
@@ -296,6 +306,13 @@ stamps counted 198 codes per period where the others counted 199. A one-code
 error in the calibration scales the TOA by 0.5%, which at a 4.9 ns TOA is 0.8
 LSB. That case stands in signoff/pending.
 
+The trim holds for the drawn ring only. With the ring as a schematic without
+its wiring, the same channel decodes 0.84 LSB late on average, 0.912 LSB rms,
+with the long-hit case wrong once (channel bench at typical, schematic),
+because the ring's transitions come earlier while the copies of its stage and
+tap on the clock path carry no ring wiring. When the steering is drawn, its
+copies must carry the ring's node and tap wiring.
+
 18. Ring bench four times slower at slow and cold
 -------------------------------------------------
 
@@ -312,8 +329,8 @@ configurations now run ngspice with KLU.
 19. Extracted ring bins alternate (open)
 ----------------------------------------
 
-The extracted ring's 62 bins alternate short and long, from 0.864 to 1.123 of
-the mean at typical, 0.902 to 1.084 at slow and 0.860 to 1.127 at fast, where
+The extracted ring's 62 bins alternate short and long, from 0.865 to 1.122 of
+the mean at typical, 0.901 to 1.087 at slow and 0.864 to 1.123 at fast, where
 the schematic ring with estimated wire loads gave 0.945 to 1.055 at typical
 (ring bench). The node and tap wiring is even (spreads of 3.67% and 3.75%,
 ring capacitance bench), so the alternation does not come from one node's

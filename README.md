@@ -47,9 +47,9 @@ it. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C; fast is ff, 1.32 V,
 | Row or figure | Limit | Typical | Slow | Fast | Bench and view |
 |---|---|---|---|---|---|
 | TOA bin, toa_bin | at most 60 ps | 30.66 ps | 48.85 ps | 20.55 ps | ring, extracted ring |
-| smallest and largest bin over mean, no mismatch | | 0.864, 1.123 | 0.901, 1.087 | 0.860, 1.127 | ring, extracted ring |
+| smallest and largest bin over mean, no mismatch | | 0.865, 1.122 | 0.901, 1.087 | 0.864, 1.123 | ring, extracted ring |
 | ring_bins_low over 10 mismatch samples | at least 0.5 at slow | | 0.730 to 0.860 at -20 C, 0.729 to 0.845 at 85 C | | ring, extracted ring |
-| ring_bins_high over 10 mismatch samples | at most 1.5 at slow | | 1.218 to 1.294 at -20 C, 1.192 to 1.270 at 85 C | | ring, extracted ring |
+| ring_bins_high over 10 mismatch samples | at most 1.5 at slow | | 1.217 to 1.294 at -20 C, 1.192 to 1.270 at 85 C | | ring, extracted ring |
 | TOA error, toa_error | at most 0.6 LSB | 0.590 LSB (mean +0.47) | 0.590 LSB (mean -0.30) | 0.383 LSB (mean -0.19) | channel, extracted ring |
 | TOT error, tot_error | at most 100 ps | 16.6 ps (mean +9.4) | 55.8 ps (mean -17.4) | 17.3 ps (mean -10.8) | channel, extracted ring |
 | hits wrong, function and function_typical | 0 | 0 | 0 | 0 | channel, extracted ring |
@@ -70,6 +70,13 @@ it. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C; fast is ff, 1.32 V,
 | synchroniser margin, sync_margin | at least 0 at slow (project) | | -3230 ps at -20 C, -1488 ps at 85 C | | synchroniser, schematic |
 | synchroniser time constant | | 52.5 ps at -20 C, 41.3 ps at 85 C | 224 ps at -20 C, 113 ps at 85 C | 25.9 ps at -20 C, 21.9 ps at 85 C | synchroniser, schematic |
 
+With the ring as a schematic without its wiring, the channel draws 0.02749
+mW at typical (11.15 uW quiescent, 16.34 pJ per hit), over the 0.027 mW aimed
+for there to leave room for the ring's wiring; the extracted ring adds 0.88
+pJ per hit (channel bench at typical, schematic and extracted ring). The TOA
+latency trim of design failure 17 is set for the drawn ring, so that
+schematic run decodes TOA 0.84 LSB late on average.
+
 The stretch rows of the specification are not met: the bin at typical is
 30.66 ps against 30 ps (toa_bin_stretch), and the TOA error at typical 0.590
 LSB against 0.45 LSB (toa_error_stretch).
@@ -78,16 +85,17 @@ The rows of the extracted ring come from `signoff run signoff/ring.toml`
 (SIGNOFF PASS: DRC clean, 318 devices and 65 ports matched by LVS, 313.7 fF of
 wiring) and from `signoff sim signoff/talro.toml BENCH --corner CORNER` on the
 committed circuits, the ring's mismatch rows with `--corner slow --at
-temp=-20` or `--at temp=85` and `--samples 10`. The channel's TOA errors move
+temp=-20` or `--at temp=85` and `--samples 10`. The CI run of section 5 gave
+the same figures for every row that it judges. The channel's TOA errors move
 in whole codes: at typical four of the six bench hits lie within 0.05 bin of
 each other modulo the bin, so they decode together 0.4 LSB late or 0.6 LSB
 early (design failure 17). The TOT offset K_T in talro/constants.py was set
 from an earlier channel run at typical with the same six hits, so the typical
 TOT error is not a held-out figure.
 
-The rows not met, aperture_skew and sync_margin, the mismatch budget below and
-the case at fast, 1.08 V and 85 C stand in signoff/pending with their design
-failure notes.
+The rows not met, aperture_skew and sync_margin, the mismatch budget below,
+the case at fast, 1.08 V and 85 C, and the power aimed for on the schematic
+stand in signoff/pending with their design failure notes.
 
 ### 2.2 Mismatch budget of one bin
 
@@ -112,8 +120,8 @@ the extracted ring.
 
 Two systematic terms add to every bin beside the sigma: the sampler's rising
 less falling aperture (-0.14, 4.88 and -2.68 ps, that is 0.005, 0.10 and 0.13
-LSB) and the extracted ring's alternation of short and long bins (0.864 to
-1.123 of the mean at typical, design failure 19). The samplers hold most of the
+LSB) and the extracted ring's alternation of short and long bins (0.865 to
+1.122 of the mean at typical, design failure 19). The samplers hold most of the
 sigma; design failure 20 gives the three samplers tried.
 
 ### 2.3 Design review runs
@@ -198,8 +206,37 @@ test` and then `signoff run` on each configuration.
 
 ## 5. Time
 
-Each bench's CPU time at each corner, and the whole CI run's wall and CPU
-time, are measured on a clean clone.
+A whole `.ci/run` on a clean clone of commit 65919a9, with an empty HOME on 8
+cores, took 34.5 min of wall time and 200.4 min of CPU (user time of `time
+.ci/run`; 0.4 min of system time), and ended with SIGNOFF PASS for the ring
+and SIGNOFF OPEN for the channel, every open item listed in signoff/pending.
+On fewer cores the wall time grows toward the CPU time over the cores, to
+about 50 min on 4 cores and 100 min on 2 (estimate from the CPU time, not
+run).
+
+The table gives each bench's time per run in that CI run. Each ngspice run
+takes one thread, and the sign-off command ran at most 8 at once, so the
+wall time of a run stands for its CPU time.
+
+| Bench | Typical | Slow | Fast | Runs in CI | Total |
+|---|---|---|---|---|---|
+| channel | 24.8 min | 24.2 min | 25.5 min | 3 | 74.4 min |
+| selftest | 14.8 min | 12.8 min | 19.1 min | 3 | 46.6 min |
+| ring, no mismatch | 2.0 min | 2.4 min | 1.7 min | 3 | 6.1 min |
+| ring, mismatch at slow, -20 C and 85 C | | 2.4 to 2.6 min | | 20 | 49.9 min |
+| ring in signoff/ring.toml | 2.0 min | 2.3 min | 1.6 min | 3 | 5.9 min |
+| ring_array, mismatch | 1.8 to 1.9 min | | | 2 | 3.6 min |
+| sync, -20 C and 85 C | | 2.2 and 2.3 min | | 2 | 4.5 min |
+| tspc | 0.9 min | 0.9 min | 0.9 min | 3 | 2.6 min |
+| bank_clock | 1.1 min | 0.9 min | 1.1 min | 3 | 3.1 min |
+| bank_hold | 0.2 min | 0.2 min | 0.2 min | 3 | 0.7 min |
+
+The planted faults took 63 s (sampler keeper, bank clock bench at three
+corners) and 4 s (stop lane, ring capacitance command). The sampler array
+bench runs outside CI (`make sampler-array`): 8.5, 11.5 and 6.8 min per run at
+typical, slow and fast, two runs each, with seven other runs on the machine.
+Outside CI, the crossings take about 33 min of CPU each, most of it the
+channel, and the supply sweep four channel runs.
 
 
 ## 6. Layout of the repository
