@@ -52,7 +52,7 @@ crossings: cosim
 
 # The aperture spread of 32 samplers, each with its own mismatch, at the three
 # corners with two mismatch draws each. It is the sampler term of the bin
-# sigma budget, kept out of CI for its 40 min of CPU time.
+# sigma budget, kept out of CI for its 54 min of CPU time.
 sampler-array: cosim
 	$(SIGNOFF) sim $(CONFIG) sampler_array --corner typical,slow,fast --samples 2 \
 	    --out build/signoff/sampler_array

@@ -352,10 +352,23 @@ measured at fast, where the bin is smallest (sampler array bench, 32
 samplers, two mismatch draws each, schematic): the TSPC sampler gave 2.9 ps
 of aperture sigma, the master-slave sampler 2.2 to 2.4 ps rising and 1.5 to
 1.6 ps falling, and a copy with the master's data, clock-cut and latch
-devices at twice the width 1.5 to 1.8 ps rising and 1.05 ps falling. The
-budget is 1.4 ps. The third doubles the gate area that each tap drives in
+devices at twice the width 1.5 to 1.8 ps rising and 1.05 ps falling. The last
+two come from the bench before its lanes became one subcircuit, with the same
+mismatch draws for both; the bench as committed draws other values and gives
+2.45 to 2.82 ps rising and 1.70 to 1.79 ps falling for the master-slave
+sampler (make sampler-array). The budget is 1.4 ps. The third doubles the gate area that each tap drives in
 three banks, and was not taken into the channel. The sampler's data devices
 are near minimum size (0.3 and 0.15 um), and the kit's 4 nm width and 2 nm
 length sigma hold whatever the area, so the next step is longer data devices
 with the tap inverter sized for their load. The budget stands in
 signoff/pending.
+
+21. Sign-off run without the drawn ring
+---------------------------------------
+
+A CI run stopped after 17 s with SIGNOFF FAIL for the ring: its layout check,
+extraction and benches found no build/layout/ring.gds. The Makefile's
+signoff target drew the ring first, but .ci/run called the sign-off command
+directly on a clean clone, where the GDS is not committed. .ci/run now runs
+`make layout` after the tests and before sign-off, and installs KLayout with
+the other tools if it is missing.

@@ -105,17 +105,18 @@ each taken by its own sampler, so the sampler term is the root sum of squares
 of the rising and falling aperture sigma. Each term comes from a block run
 with many mismatch-drawn instances in one deck: the stage and tap array bench
 (32 ring units, two draws) and the sampler array bench (32 samplers on one
-ramp, two draws, `make sampler-array`), both schematic. The bins are those of
-the extracted ring.
+ramp, two draws, `make sampler-array`), both schematic. The sampler rows of
+the total take the mean of the two draws. The bins are those of the extracted
+ring.
 
 | Term | Typical | Slow | Fast |
 |---|---|---|---|
 | bin of the extracted ring | 30.66 ps | 48.85 ps | 20.55 ps |
 | stage and tap crossings | 0.061 to 0.063 LSB | 0.065 to 0.068 LSB | 0.059 LSB |
-| sampler aperture sigma, rising tap | 3.6 to 4.1 ps | 7.4 ps | 2.2 to 2.4 ps |
-| sampler aperture sigma, falling tap | 2.5 to 2.7 ps | 4.2 to 4.8 ps | 1.5 to 1.6 ps |
-| two samplers of one bin | 0.153 LSB | 0.176 LSB | 0.136 LSB |
-| total sigma per bin | 0.165 LSB | 0.188 LSB | 0.148 LSB |
+| sampler aperture sigma, rising tap | 4.17 to 5.06 ps | 6.98 to 7.86 ps | 2.45 to 2.82 ps |
+| sampler aperture sigma, falling tap | 2.84 to 3.00 ps | 5.37 to 5.47 ps | 1.70 to 1.79 ps |
+| two samplers of one bin | 0.178 LSB | 0.188 LSB | 0.154 LSB |
+| total sigma per bin | 0.189 LSB | 0.199 LSB | 0.165 LSB |
 | budget | 0.12 LSB | 0.12 LSB | 0.12 LSB |
 
 Two systematic terms add to every bin beside the sigma: the sampler's rising
@@ -233,8 +234,8 @@ wall time of a run stands for its CPU time.
 
 The planted faults took 63 s (sampler keeper, bank clock bench at three
 corners) and 4 s (stop lane, ring capacitance command). The sampler array
-bench runs outside CI (`make sampler-array`): 8.5, 11.5 and 6.8 min per run at
-typical, slow and fast, two runs each, with seven other runs on the machine.
+bench runs outside CI (`make sampler-array`): 7.5 to 8.6, 12.2 to 13.5 and 5.4
+to 6.5 min per run at typical, slow and fast, two runs each, all six at once.
 Outside CI, the crossings take about 33 min of CPU each, most of it the
 channel, and the supply sweep four channel runs.
 
