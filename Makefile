@@ -6,23 +6,30 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  ?= signoff/talro.toml
 
-.PHONY: all test channel vdd-sweep crossings sampler-array signoff clean
+.PHONY: all test demo channel vdd-sweep crossings sampler-array flow logic-bench logic-reset model model-corners figures signoff clean
 
-all: cosim
+all: cosim model
 
 include mk/cosim.mk
+include mk/model.mk
 include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: cosim
+test: cosim model
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
+
+# The channel bench's first hit alone at the typical corner, decoded as in
+# make channel. It draws the ring first, so it runs on a fresh clone.
+demo: layout
+	$(SIGNOFF) sim $(CONFIG) demo --corner typical
+	@sed -n '/^hit   toa true/,/^bad_hits/p' build/signoff/talro.sim.demo/spec/demo/typical/post.log
 
 # The channel bench at the typical corner, with each hit's true and decoded
 # TOA and TOT from the decoder's report in the run log.
@@ -56,6 +63,39 @@ crossings: cosim
 sampler-array: cosim
 	$(SIGNOFF) sim $(CONFIG) sampler_array --corner typical,slow,fast --samples 2 \
 	    --out build/signoff/sampler_array
+
+# The self-test logic through the stock OpenROAD flow, in build/flow, with
+# its violations and worst slack at the slow and fast corners.
+flow:
+	bash flow/run.sh
+
+# The self-test logic with the channel model at the three corners of
+# benches/logic/corners.txt, and its reset test, both in Icarus.
+logic-bench:
+	$(PYTHON) -m talro.logic bench
+
+logic-reset:
+	$(PYTHON) -m talro.logic reset
+
+# The model's timing at the three corners, without mismatch, from the model
+# bench's block runs, written to the logic bench's corner table (about 20 min
+# of CPU).
+model-corners: model layout
+	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow,fast --samples 0 \
+	    --out build/signoff/model_corners
+	$(PYTHON) -m talro.model_corners build/signoff/model_corners > build/corners.txt
+	mv build/corners.txt benches/logic/corners.txt
+
+# Datasheet plots: the ring and channel benches without mismatch and the model
+# bench with its two mismatch samples, at the three corners (about 110 min of
+# CPU), then doc/figures.py on their runs and the drawn ring.
+FIGURE_RUNS ?= build/signoff/figures
+
+figures: cosim model layout
+	$(SIGNOFF) sim $(CONFIG) ring channel --corner typical,slow,fast --samples 0 \
+	    --out $(FIGURE_RUNS)/benches
+	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow,fast --out $(FIGURE_RUNS)/model
+	$(PYTHON) doc/figures.py $(FIGURE_RUNS)/benches $(FIGURE_RUNS)/model
 
 signoff: cosim layout
 	for config in signoff/*.toml; do \

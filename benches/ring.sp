@@ -106,4 +106,8 @@ let bin_ps = mean(bins) * 1e12
 let bin_ratio_min = vecmin(bins) / mean(bins)
 let bin_ratio_max = vecmax(bins) / mean(bins)
 print bin_ps bin_ratio_min bin_ratio_max
+
+* bins in ps, into the run's folder for the datasheet's plot
+let bin_list = bins * 1e12
+echo bins $&bin_list > bins.txt
 .endc

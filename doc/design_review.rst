@@ -33,8 +33,8 @@ the finding, and that part stands in signoff/pending.
        is clear (the counter also only outside test mode, see case S2).
      - Channel bench: the start latch, the TOT latch and counter chain A are
        forced set at the end of the supply ramp, and the first hit must be
-       good (function rows). The run of a hit straight after a self-test is
-       not built yet.
+       good (function rows). The self-test bench sends a hit 2 ns after
+       test_mode falls and decodes it (selftest_then_hit row).
    * - 2
      - A code of 62c + p assumes both counter chains step at phase 0, so 38
        of 62 phases decode 62 LSB high, and bank T resolves no even phase
@@ -44,7 +44,11 @@ the finding, and that part stands in signoff/pending.
        chain read farthest from its step, and bank T through a table of 32
        interval centres.
      - Decoder tests over all 62 phases with both chains and over the bank T
-       table. The model's code-reversal sweep is not built yet.
+       table. The model bench sweeps the hit delay over 12.5 ns in 16384
+       steps for 200 drawn rings at every corner and mismatch sample, through
+       the product decoder (monotonic row). The planted fault
+       counter_bit_length delays every count bit into the banks and must
+       give code reversals.
    * - 3
      - The calibration rounds the bin to a whole code difference, which
        alone gives 0.54 LSB rms at f = 0.5, so a 0.3 LSB latency drift
@@ -53,8 +57,9 @@ the finding, and that part stands in signoff/pending.
      - The budget holds 0.54 LSB for rounding and 0.15 LSB each for latency
        residue and for DNL with noise. The stretch row is reachable only
        where f lies far from 0.5.
-     - Decoder test on synthetic stamps at f = 0 and f = 0.5. The supply
-       sweep at typical that finds the worst f is not built yet.
+     - Decoder test on synthetic stamps at f = 0 and f = 0.5. make vdd-sweep
+       runs the channel at typical over four supplies 0.8 mV apart, which
+       moves f through a whole code.
    * - 4
      - Hits 1.05 ns apart are 20 bins of 52.5 ps, so all six sit at one
        point within the bin and the TOA rms can read anywhere from 0 to 1 LSB.
@@ -72,8 +77,8 @@ the finding, and that part stands in signoff/pending.
        is made up by two gate loads on the clock path's copy of the ring
        gate, which scale with the corners as gate delays do.
      - Channel bench, which prints the mean TOA error beside its rms:
-       -0.01 LSB at typical and +0.54 LSB at slow (schematic). The crossings
-       outside CI are not run yet.
+       -0.01 LSB at typical and +0.54 LSB at slow (schematic). make crossings
+       runs the channel at the two crossings outside CI.
    * - 6
      - Sampler aperture spread and the difference between rising and
        falling apertures break DNL at the fast corner, and a model with one
@@ -82,8 +87,14 @@ the finding, and that part stands in signoff/pending.
      - Aperture sigma of 1 ps or less and rising to falling difference of
        0.1 bin or less at fast, through the clocked devices and a sharp bank
        clock.
-     - The sampler bench (benches/tspc.sp). The model with separate rising
-       and falling apertures and its planted fault are not built yet.
+     - The sampler bench (benches/tspc.sp). The model bench's sampler run
+       bisects 12 samplers on a rising and 12 on a falling tap of the drawn
+       stage, and the model draws each sampler's rising and falling offsets
+       from those means and sigmas. A model test moves model.dnl_lsb from
+       under 0.1 to between 0.15 and 0.3 LSB with a 6 ps rising less falling
+       aperture, in both orders. toa_dnl is unmet at every corner (signoff/
+       pending), so no planted fault can turn it from met to missed, and the
+       planted fault of the model moves its code reversals instead.
    * - 7
      - A NAND2 loaded with three samplers and the counter gives a 90 to
        150 ps bin.

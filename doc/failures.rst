@@ -372,3 +372,57 @@ signoff target drew the ring first, but .ci/run called the sign-off command
 directly on a clean clone, where the GDS is not committed. .ci/run now runs
 `make layout` after the tests and before sign-off, and installs KLayout with
 the other tools if it is missing.
+
+22. Model stage slower than the drawn ring
+------------------------------------------
+
+The model's first stage block put the schematic ring stage between two
+copies of itself and added the drawn ring's wiring, summed from the
+extraction (2.75 fF on a node, 4.2 fF on a tap). It gave 35.7 ps rising and
+36.9 ps falling at typical, against a 30.66 ps bin for the extracted ring
+(model bench's stage run, ring bench). The kit's transistors count an
+estimate of their own layout parasitics unless pre_layout is 0, which the
+extraction sets, so the schematic stage with the extracted wiring counted the
+wiring twice. The block now cuts an even and an odd stage, with their taps,
+load gates and wiring, out of the extracted ring itself, and the model's bin
+came to 31.6 ps, 2.9% to 3.8% over the ring's (model bench at typical, two
+mismatch samples).
+
+23. Model DNL over the specification's limit (open)
+---------------------------------------------------
+
+The model gives a worst DNL of 0.85 and 1.05 LSB over 200 drawn rings at
+typical, in two mismatch samples, against 0.5 LSB (model bench). Without
+mismatch it is 0.33 LSB. The systematic part is the sampler's rising less
+falling aperture on the drawn ring's tap edge, -7.5 ps at typical (model
+bench's sampler run), which alternates from bin to bin. The sampler bench,
+with a kit NAND2 driving the tap inverter, gives -0.14 ps at typical for the
+same sampler, so the slower tap edge of the drawn stage moves the two
+thresholds apart. The random part is the sampler's aperture sigma of 3 to 5 ps
+rising and 2.2 ps falling at typical, against 1.4 ps in the budget, whose
+three attempts are in design failure 20. The next steps are a sampler whose
+master trips at mid-supply for the drawn tap's edge, and longer data devices.
+toa_dnl stands in signoff/pending.
+
+24. Verilator stopped on the model
+----------------------------------
+
+Verilator 5.046 stopped with an internal fault on the first version of the
+model, in which every bank sampled through its own arrays of aperture offsets
+chosen by a conditional between two function calls. Icarus ran the same
+source. The offsets now sit in one array indexed by bank, and both simulators
+give the same stamps for the same seed (checked on a 500-hit sweep).
+
+25. Hits at the clock edge decoded as bad
+-----------------------------------------
+
+The model's first sweeps at slow gave 4 and 80 bad hits in two mismatch
+samples, all flagged with a negative TOA code (model bench at slow). Each was
+a hit that led its clock edge by less than the spread of tap delays and
+sampler apertures, so bank A sampled before the ring's first transition had
+reached every tap, and read the stopped ring with cleared counts, code -1.
+The code is a true one, half a bin before the edge, and lies below every
+other code of that edge, so the sweep was monotonic apart from the flag. The
+decoder now takes code -1 in bank A as a hit at the edge when both chains
+read zero, and flags every other negative code as before. The same stamps
+then decode with no bad hit and no reversal.

@@ -527,21 +527,3 @@ label(world, "metal1", "vss", X_LEFT + 2, Y_VSS)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
-
-# ------------------------------------------------------------------------------
-# Picture
-# ------------------------------------------------------------------------------
-
-# klayout -zz -rd picture=doc/ring_layout.png -r layout/ring.py
-if "picture" in globals():
-    title = layout.layer(255, 0)
-    lettering = pya.TextGenerator.default_generator().text("layout/ring.py", layout.dbu, 1.6)
-    top.shapes(title).insert(lettering.moved(pya.Vector(round(X_LEFT / layout.dbu), round((Y_OUT + 1) / layout.dbu))))
-    view = pya.LayoutView()
-    view.show_layout(layout, False)
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.add_missing_layers()
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.zoom_box(top.dbbox().enlarged(1, 1))
-    view.save_image(picture, 1600, 420)

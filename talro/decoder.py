@@ -285,12 +285,19 @@ class Result:
         return self.hit_ok and not any(flag in TOT_FLAGS for flag in self.flags)
 
 
+# Bank A can sample before the ring's first transition reaches its tap when
+# the hit leads the clock edge by less than the spread of tap delays and
+# apertures. It then holds the stopped ring and cleared counts, code -1, a
+# TOA half a bin below zero. Any other negative code is a misread count.
+EARLIEST = {"toa": -1}
+
+
 def _bank(name, phase, count, design, flags):
     if phase is None:
         flags.append(f"{name}_pattern")
         return None
     code = bank_code(phase, count, design)
-    if code < 0:
+    if code < EARLIEST.get(name, 0) or (code < 0 and any(count)):
         flags.append(f"{name}_count")
     return code
 

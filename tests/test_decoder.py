@@ -353,6 +353,20 @@ class TestFlags(unittest.TestCase):
         self.assertIn("toa_count", result.flags)
         self.assertFalse(result.hit_ok)
 
+    def test_stopped_ring_before_the_first_transition(self):
+        result = decode(replace(self.stamp, toa_taps=taps_from_flipped("0" * STAGES),
+                                toa_count=count_bits(0, 0)))
+        self.assertEqual(result.n_toa, -1)
+        self.assertTrue(result.hit_ok)
+        self.assertAlmostEqual(result.toa_ps, -0.5 * result.bin_ps)
+
+    def test_stopped_ring_with_a_count_is_misread(self):
+        # chain B is read at phase 61 and gives -1, chain A has counted
+        result = decode(replace(self.stamp, toa_taps=taps_from_flipped("0" * STAGES),
+                                toa_count=count_bits(1, 0)))
+        self.assertIn("toa_count", result.flags)
+        self.assertFalse(result.hit_ok)
+
     def test_negative_tot_code(self):
         result = decode(replace(self.stamp, tot_count=count_bits(0, 0)))
         self.assertEqual(result.flags, ("tot_count",))

@@ -38,9 +38,10 @@ their wires as estimated loads.
 
 Each figure below names its bench and view. "Extracted ring" means the drawn
 ring's extraction with the other blocks as schematics; "schematic" means no
-drawn block takes part. The model is not built yet, so no figure comes from
-it. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C; fast is ff, 1.32 V,
--20 C.
+drawn block takes part, and "model" means the real-number model of section
+2.6. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 85 C; fast is ff, 1.32
+V, -20 C. The datasheet, doc/datasheet.rst, gathers the figures of the CI
+run of section 5 with the plots that doc/figures.py makes.
 
 ### 2.1 Specification rows and project rows
 
@@ -172,6 +173,77 @@ calibration stamps counted one code less per period than the other hits; this
 case stands in signoff/pending (design failure 17). The held samplers' 932.5
 nW there is leakage, 7% under the project's 1000 nW row.
 
+### 2.5 Self-test logic through OpenROAD
+
+The self-test logic goes through the stock OpenROAD flow on sg13g2_stdcell
+(flow/config.mk, flow/talro_selftest.sdc), with clk at 6.25 ns and a0 at 2.0
+ns. The flow repairs at the Liberty corners slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) with a 5% derate, and flow/run.sh then times the routed and
+extracted design one corner at a time. The st_count capture and the reset
+release into the a0 domain are asynchronous crossings, held to one clk period
+with no hold check. The table gives the figures of `signoff sim
+signoff/talro.toml flow --corner typical`, which runs flow/run.sh.
+
+| Row or figure | Limit | Slow | Fast | Judged |
+|---|---|---|---|---|
+| routing markers and antenna nets, flow_violations | 0 | | | 0 |
+| worst setup slack, flow_setup | at least 0 ns | 0.4832 ns | 1.2629 ns | 0.4832 ns |
+| worst hold slack, flow_hold | at least 0 ns | 0.2473 ns | 0.0754 ns | 0.0754 ns |
+
+The logic maps to 97 cells, 20 of them flip-flops, at 36% utilization. The
+worst setup path is the a0 counter's increment at the slow corner, and the
+worst hold path is at the fast corner. The flow's KLayout deck (`make drc` of
+the flow, not part of the row) finds only the density rules of the fill
+layers over the small die, with or without the flow's metal fill.
+
+### 2.6 Real-number model
+
+rtl/talro_model.sv models the channel's timing in SystemVerilog reals: each
+ring transition at the sum of the stage delays before it (rising or falling,
+even or odd stage, each with its own mismatch draw), each tap crossing after
+its tap delay, each sampler reading its tap at the bank's clock plus its own
+aperture offset for the direction of the crossing, and each count bit at its
+chain's step plus its ripple delay. It gives the three stamps of the
+transistors, which the product decoder decodes.
+
+The model bench (talro/model_bench.py, a command bench of the sign-off
+command) takes the parameters at each corner and mismatch sample from three
+block runs in benches/model/: 16 units of an even and an odd stage cut from
+the extracted ring, each between two neighbours and with its real tap load;
+24 samplers on the drawn stage's tap edge, 12 rising and 12 falling, whose
+thresholds are bisected together; and the counter on a ring-like tap. The
+model, built by `make model` under Verilator, then sweeps the hit delay over
+12.5 ns in 16384 steps for 200 seeded rings, and the bench runs the ring
+bench deck once more for the agreement row. The table gives the figures of
+MODEL_RUN.
+
+MODEL_TABLE
+
+The DNL is over the limit at every corner (design failure 23). Without
+mismatch the model gives 0.33 LSB at typical, from the sampler's rising less
+falling aperture on the drawn tap's edge (-7.5 ps at typical), and the
+aperture sigma of 2 to 5 ps adds the rest. The row stands in signoff/pending.
+The model's mean bin runs 2% to 4% over the extracted ring's, so the
+agreement row holds with a margin of about 1% of the bin. make model-corners
+writes the model's parameters without mismatch to benches/logic/corners.txt,
+which the logic bench reads.
+
+### 2.7 Self-test logic
+
+The logic bench (benches/logic/talro_selftest_tb.sv, run by python3 -m
+talro.logic bench under Icarus) drives rtl/talro_selftest.sv with the model's
+ring at each corner of benches/logic/corners.txt. It checks that ring_run
+lasts exactly 8 clock periods, that the count equals the model's a0 edges in
+that time, the flag for windows below, around and above the count and at
+both edges, and that test_mode dropped in a run leaves clean outputs and a
+clean next run. The reset test (benches/logic/talro_selftest_reset_tb.sv)
+fails on any X or Z output in reset and after its release.
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| logic_bench | 0 failures | LOGIC_BENCH | logic bench, model ring |
+| logic_reset | 0 unknown outputs | LOGIC_RESET | reset test |
+
 ## 3. Sign-off
 
 The project needs the sign-off command `signoff`, installed on the machine
@@ -182,28 +254,67 @@ signoff/ring.limits.toml, which are copies of locked files. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints.
 
-Planted faults, each a patch that the sign-off command applies to a copy:
-tests/faults/sampler_keeper_width.patch types one keeper of the sampler's
-slave ten times too wide, which bank_sampling catches, and
-tests/faults/stop_lane_on_metal2.patch leaves the stop wire from tap 29's load
-gate on Metal2, along the tap wires of taps 29 and 30, which tap_spread
-catches.
+The planted faults are patches that the sign-off command applies to a copy.
+They are listed in the table below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/sampler_keeper_width.patch | one keeper of the sampler's slave ten times too wide | bank_sampling |
+| tests/faults/counter_bit_length.patch | every count bit's output pull-up 2 um long, so the bits reach the banks about 0.7 ns late | monotonic, through the model |
+| tests/faults/selftest_window_edge.patch | the self-test window's lower compare off by one | logic_bench |
+| tests/faults/stop_lane_on_metal2.patch | the stop wire from tap 29's load gate left on Metal2, along the tap wires of taps 29 and 30 | tap_spread (signoff/ring.toml) |
+
+The specification's model fault would move toa_dnl or model_agreement. The
+DNL row is unmet on the clean design, so a fault cannot turn it from met to
+missed. The model's stage comes from the same drawn ring as the transistor
+ring that it is compared with, so a slip in a circuit moves both sides of the
+agreement row alike. The model's fault therefore moves its code reversals,
+and a model test moves its DNL with a 6 ps rising less falling aperture.
 
 ## 4. Commands
 
     make test            # unit tests, as CI runs them before sign-off
+    make demo            # one hit through the channel at typical, with its decode
     make layout          # draw the ring into build/layout/ring.gds
-    make layout-picture  # redraw doc/ring_layout.png
+    make model           # build the model's sweep under Verilator
     make channel         # channel bench at typical, with each hit's decode
     make vdd-sweep       # channel at typical over four supplies 0.8 mV apart
     make crossings       # shortest benches at the two crossings
     make sampler-array   # sampler aperture spread at the three corners
+    make flow            # self-test logic through OpenROAD, in build/flow
+    make logic-bench     # self-test logic with the model ring, Icarus
+    make logic-reset     # reset test of the self-test logic, Icarus
+    make model-corners   # model parameters at three corners into the logic bench
+    make figures         # benches for the datasheet's plots, then the plots
     make signoff         # every sign-off configuration, as CI runs it
 
-The tests use the Verilator co-simulation library that `make cosim` builds,
-and the channel benches the drawn ring, so `make layout` comes before any
-bench. CI runs .ci/run, which installs what it uses, builds both, runs `make
-test` and then `signoff run` on each configuration.
+The tests use the Verilator co-simulation library that `make cosim` builds
+and the model that `make model` builds, and the channel benches the drawn
+ring, so `make layout` comes before any bench. CI runs .ci/run, which
+installs what it uses, builds all three, runs `make test` and then `signoff
+run` on each configuration. make figures needs matplotlib, which .ci/run does
+not install because CI makes no plot.
+
+### 4.1 Run times
+
+The channel bench prints nothing until it ends, so `make demo` is the short
+first run. It draws the ring and sends the channel bench's first hit alone
+through the same circuits, extracted ring included, and decodes it with the
+product decoder. The run stops five clock periods after the hit, and its row
+is the same as the first row of `make channel`.
+
+The table gives the time of each command from one run on this machine, with
+other simulations sharing its 8 cores.
+
+| Command | CPU time | Wall time |
+|---|---|---|
+| make test, co-simulation library and model included | TEST_CPU | TEST_WALL |
+| make demo, ring drawing included | 7.6 min | 7.6 min |
+| make channel | 29.2 min | 29.2 min |
+| make flow | 1.0 min | 0.9 min |
+| make model-corners | MC_CPU | MC_WALL |
+
+The whole CI run is timed in section 5.
 
 ## 5. Time
 
@@ -237,7 +348,8 @@ corners) and 4 s (stop lane, ring capacitance command). The sampler array
 bench runs outside CI (`make sampler-array`): 7.5 to 8.6, 12.2 to 13.5 and 5.4
 to 6.5 min per run at typical, slow and fast, two runs each, all six at once.
 Outside CI, the crossings take about 33 min of CPU each, most of it the
-channel, and the supply sweep four channel runs.
+channel, and the supply sweep four channel runs. The flow bench, which joined
+after that CI run, took 50 s of wall time and 59 s of CPU in `signoff sim`.
 
 
 ## 6. Layout of the repository
@@ -246,9 +358,10 @@ channel, and the supply sweep four channel runs.
 |---|---|
 | circuits/ | one hand-written SPICE file per block, and the channel top |
 | layout/ | the ring's layout script |
-| rtl/ | the self-test logic |
-| benches/ | ngspice decks, the pixel-side load and the co-simulation wrapper |
-| talro/ | decoder, bench stimulus, the benches' figures and the ring capacitance command |
+| rtl/ | the self-test logic and the channel's real-number model |
+| flow/ | OpenROAD flow configuration, constraints and script of the self-test logic |
+| benches/ | ngspice decks, the pixel-side load, the co-simulation wrapper, the model's block runs and sweep (model/) and the logic benches (logic/) |
+| talro/ | decoder, bench stimulus, the benches' figures, the model bench, the logic benches' command and the ring capacitance command |
 | tests/ | unit tests, test inputs (cases) and planted faults |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| doc/ | design review, design failures, layout picture |
+| doc/ | datasheet and its plots with their script, design review, design failures |
