@@ -147,7 +147,7 @@ without mismatch exists, 49.65 ps and 0.975 to 1.022). The whole run has not
 been timed again.
 
 13. Ring bins spread by the tap inverters at slow
-------------------------------------------------
+-------------------------------------------------
 
 With mismatch at the slow corner, the ring bench gave bins from 0.56 to 1.58
 of the mean, in short and long pairs, so single tap crossings moved. An array
@@ -339,8 +339,14 @@ that ends them, and odd and even taps differ in their load: every other tap
 drives a bank T sampler, the others a dummy gate. Removing the coupling
 between the dummy and the tap wires left the alternation unchanged, and the
 rest of its cause is not found yet. It is a systematic DNL term of about 0.13
-LSB, which the model of the next part must carry; the ring_bins rows are met
-with it.
+LSB; the ring_bins rows are met with it. Over the taps' second crossings the
+bins alternate by about 1.5 ps at typical, over their third crossings by
+about 4 ps (ring bench deck without mismatch, run by make model-corners, plot
+doc/ring_bins.png), so the term depends on each stage's parity and on the
+direction of its transition together. The model's stage run, with an even
+and an odd stage cut from the extracted ring and their real tap loads, gives
+even and odd delays within 0.8 ps of each other in both directions, so the
+model does not carry this term.
 
 20. Sampler aperture sigma over the bin budget (open)
 -----------------------------------------------------

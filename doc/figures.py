@@ -92,7 +92,7 @@ def plot_ring_bins(folders):
         bins = ring_bins(find(folders, "ring,model", corner, "bins.txt"))
         axes.step(range(len(bins)), bins, where="mid", color=COLOURS[corner],
                   label=f"{corner}, mean {sum(bins) / len(bins):.2f} ps")
-    axes.set_xlabel("transition after the second lap's start")
+    axes.set_xlabel("bin, counted from transition 31 after the start")
     axes.set_ylabel("bin (ps)")
     axes.set_ylim(bottom=0)
     axes.legend(fontsize=7, loc="lower right")
@@ -106,7 +106,7 @@ def plot_toa_error(folders):
     rows = read_csv(find(folders, "model", "typical", "model_toa.csv"))
     axes.plot([row["true_toa_ps"] / 1000 for row in rows],
               [(row["decoded_toa_ps"] - row["true_toa_ps"]) / row["bin_ps"] for row in rows],
-              ",", color="0.6", label="model, one drawn ring at typical")
+              ",", color="0.6", label="model at typical, no mismatch")
     for corner in CORNERS:
         hits = channel_hits(find(folders, "channel", corner, "post.log"))
         axes.plot([hit[0] / 1000 for hit in hits], [hit[2] for hit in hits], "o",

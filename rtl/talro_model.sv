@@ -341,6 +341,8 @@ module talro_model #(
 
     // ring_run starts the ring through the same gate, and the counter is
     // cleared again once ring_run has fallen. a0 follows chain A's first bit.
+    // A new ring_run within a ring period and the latency after the last
+    // one's fall is lost, which the self-test logic never asks for.
     real  run_start;
     real  next_edge;
     int   run_edges = 0;

@@ -306,7 +306,10 @@ def run_model(arguments, seed, folder, rings=RINGS, steps=STEPS):
 # ------------------------------------------------------------------------------
 
 def write_curves(folder, records, worst_ring, span_ps=SPAN_PS, steps=STEPS):
-    """The worst ring's DNL per code, and ring 0's decoded TOA along the sweep."""
+    """The worst ring's DNL per code, and ring 0's decoded TOA along the sweep.
+
+    Clock edge n of a hit's frame lies n - 1/2 periods after the frame's start.
+    """
     counts, _ = code_counts(records[worst_ring])
     with open(folder / "model_dnl.csv", "w") as handle:
         handle.write("edge,code,dnl_lsb\n")
@@ -320,7 +323,7 @@ def write_curves(folder, records, worst_ring, span_ps=SPAN_PS, steps=STEPS):
                 continue
             for step in range(record.first, record.first + record.hits):
                 delay = span_ps * step / steps
-                true_toa = record.edge * DESIGN.period_ps - delay
+                true_toa = (record.edge - 0.5) * DESIGN.period_ps - delay
                 handle.write(f"{delay:.3f},{true_toa:.3f},{result.toa_ps:.3f},{result.bin_ps:.4f}\n")
 
 

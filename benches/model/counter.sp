@@ -9,7 +9,7 @@ Model block run: counter bit delays
 
 .param tramp  = 0.5n
 .param tstart = {tramp + 2n}
-.param tstop  = {tstart + 16.6 * tring}
+.param tstop  = {tstart + 16.6 * tring + 3n}
 .csparam tstart = {tstart}
 .csparam tstop  = {tstop}
 .csparam supply = {vdd}

@@ -33,6 +33,8 @@ module talro_model_tb;
         .a0        (a0)
     );
 
+    // clk starts low, so rising edge n of a frame lies n - 1/2 periods after
+    // the frame's start.
     always #(PERIOD_PS / 2.0) clk = ~clk;
 
     real last_edge = 0.0;

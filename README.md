@@ -215,9 +215,17 @@ thresholds are bisected together; and the counter on a ring-like tap. The
 model, built by `make model` under Verilator, then sweeps the hit delay over
 12.5 ns in 16384 steps for 200 seeded rings, and the bench runs the ring
 bench deck once more for the agreement row. The table gives the figures of
-MODEL_RUN.
+the CI run of section 5, the worse of the two mismatch samples at each corner.
 
-MODEL_TABLE
+| Row or figure | Limit | Typical | Slow | Fast | Bench and view |
+|---|---|---|---|---|---|
+| TOA DNL, toa_dnl | at most 0.5 LSB | 1.053 LSB, missed | 0.983 LSB, missed | 1.072 LSB, missed | model |
+| code reversals, monotonic | 0 | 0 | 0 | 0 | model |
+| model bin against the ring, model_agreement | at most 5% | 3.79% | 4.31% | 3.05% | model, extracted ring |
+| model mean bin | | 31.58 to 31.72 ps | 50.53 to 50.80 ps | 21.03 to 21.10 ps | model |
+| ring run's mean bin | | 30.56 to 30.68 ps | 48.70 to 48.90 ps | 20.48 to 20.56 ps | ring deck, extracted ring |
+| sampler aperture sigma, rising and falling | | 3.13 to 5.28, 2.23 to 2.25 ps | 5.94 to 9.67, 3.77 to 3.83 ps | 1.63 to 2.81, 1.47 ps | model bench's sampler run, schematic |
+| sampler aperture, rising less falling | | -7.3 and -5.5 ps | -5.5 and -2.9 ps | -7.5 and -6.3 ps | model bench's sampler run, schematic |
 
 The DNL is over the limit at every corner (design failure 23). Without
 mismatch the model gives 0.33 LSB at typical, from the sampler's rising less
@@ -241,8 +249,8 @@ fails on any X or Z output in reset and after its release.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| logic_bench | 0 failures | LOGIC_BENCH | logic bench, model ring |
-| logic_reset | 0 unknown outputs | LOGIC_RESET | reset test |
+| logic_bench | 0 failures | 0 | logic bench, model ring |
+| logic_reset | 0 unknown outputs | 0 | reset test |
 
 ## 3. Sign-off
 
