@@ -12,8 +12,7 @@ The architecture was reviewed before design work by reviewers who had only
 the specification and the plan. Each finding below was worked through as a
 concrete failing case, and the plan was changed before any circuit was drawn.
 The table gives the case, its severity, the fix and the test or run that
-covers it. A run that is not built yet is named as the part that will cover
-the finding, and that part stands in signoff/pending.
+covers it.
 
 .. list-table::
    :header-rows: 1

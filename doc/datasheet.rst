@@ -1,0 +1,353 @@
+.. ============================================================================
+.. datasheet.rst  TALRO time-to-digital converter macro datasheet
+.. ============================================================================
+
+TALRO time-to-digital converter
+===============================
+
+1. Description
+--------------
+
+TALRO is a single-channel time-to-digital converter hard macro for the pixel
+readout of low-gain avalanche detectors, on IHP SG13G2 with 1.2 V sg13_lv
+devices and a 160 MHz reference clock (period T = 6.25 ns). A hit starts a
+gated ring oscillator of 31 NAND2 stages, so one ring period holds 62 bins of
+one stage delay each. The next two rising clock edges latch the ring taps and
+a two-chain cycle counter into banks A and B, one clock period apart, so every
+hit calibrates its own bin width. The hit's fall latches every other tap into
+bank T for the time over threshold. There is no DLL and no trim. The decoder,
+which is product code outside the macro, turns the three stamps into
+calibrated TOA and TOT.
+
+The signal flow is shown below.
+
+::
+
+   hit ──► receiver ──start_n──────────────────► steering ◄── clk
+            │ Schmitt, start and TOT latches,        │ Schmitt, latch replica, delay D,
+            │ replicas of the clock path             │ synchroniser, token, bank clock gates
+            │ en            tot_clk      clk_a  clk_b│ valid, logic clock
+            ▼                  │           │      │
+          ring: 31 NAND2 ──► 31 tap inverters ──► bank A (31+10) ──► toa stamp
+            │ tap 0                │      └──────► bank B (31+10) ──► cal stamp
+            ▼                      └── 16 taps ──► bank T (16+10) ──► tot stamp
+          counter: chains A and B, 5 bits each ──► all three banks
+            │ a0
+            ▼
+          self-test logic ──► ring_run, st_count, st_pass
+
+The ring with its tap inverters and dummy loads is drawn as one unit array
+(section 10). The banks, counter, receiver and steering are hand-written
+SPICE subcircuits, and the self-test logic is SystemVerilog that goes through
+the kit's stock OpenROAD flow on sg13g2_stdcell.
+
+2. Pins
+-------
+
+The macro has the pins below. Stamps are raw codes. A bank's ten count bits
+are chain A, bits 0 to 4, then chain B, bits 0 to 4.
+
+=================  =========  =====  ==================================================
+Pin                Direction  Width  Function
+=================  =========  =====  ==================================================
+hit                in         1      discriminator output, the rising edge is the arrival
+clk                in         1      160 MHz reference clock
+test_mode          in         1      high runs the self-test, low stops and resets the logic
+window_low         in         6      self-test pass window, lower bound, inclusive
+window_high        in         6      self-test pass window, upper bound, inclusive
+toa_taps           out        31     bank A taps, latched at the first clock edge after the hit
+toa_count          out        10     bank A count bits
+cal_taps           out        31     bank B taps, latched one clock period later
+cal_count          out        10     bank B count bits
+tot_taps           out        16     bank T even taps, latched at the hit's fall
+tot_count          out        10     bank T count bits
+valid              out        1      banks A and B hold a hit, from bank B's edge to re-arm
+tot_valid          out        1      bank T holds this hit's fall
+st_count           out        6      self-test count of counter bit a0 edges
+st_pass            out        1      self-test count inside the window
+vdd, vss           supply            1.08 to 1.32 V
+=================  =========  =====  ==================================================
+
+3. Operation and timing
+-----------------------
+
+An armed channel waits for a rising hit. The receiver's start latch is taken
+by the steering's synchroniser at the next rising clock edge, and the banks
+are clocked by that edge delayed by D. The ring starts after a replica of the
+same path, so the decision is taken early and the sample late. A hit that
+races a clock edge either makes that edge or waits cleanly for the next one.
+Bank A samples at the first edge, bank B at the second, and bank T at the
+hit's first fall while started. valid rises with bank B's clock. The stamps
+hold for two clock periods after bank B's edge, when the pixel's registers
+take them, and the token's fourth stage then re-arms the channel. Hits that
+arrive while the channel is busy are ignored.
+
+The channel's timing is given in the table below.
+
+==========================================  ==================================
+Item                                        Value
+==========================================  ==================================
+TOA range, hit to first clock edge          0 to T (6.25 ns)
+bank A edge                                 first rising clk edge after the hit
+bank B edge                                 one period after bank A
+stamps held                                 two clock periods after bank B's edge
+re-arm                                      token's fourth stage, 3 T after bank A
+busy time after a hit                       at most 5 T (31.25 ns)
+TOT range                                   to the re-arm, about 3 to 4 T
+hit still high at re-arm                    tot_valid low, the hit's TOA good
+start-up after the supply ramp              21.98 ns at most (channel bench, slow)
+==========================================  ==================================
+
+There is no reset pin. The counter and the TOT latch are held cleared by
+level whenever the start latch is clear and ring_run is low, so every
+power-up state and the state left by a self-test lead to a correct first
+hit. The channel bench forces the counter and the latches set at the end of
+its supply ramp, and its first hit decodes correctly at every corner.
+
+4. Decoder
+----------
+
+The product decoder is talro/decoder.py. A bank's taps give the ring phase p
+from 0 to 61 through a table that also resolves a one-tap bubble. Bank T's 16
+taps resolve 32 intervals and are decoded through a table of interval
+centres. Chain X steps at a fixed phase e_X, and the code of a bank is
+
+    N = 62 (c_X - [p >= e_X]) + p,
+
+with X the chain whose step lies farther from p. The bin is b = T / (N_B -
+N_A). The TOA, from the hit to the first edge, is (N_A + 1/2) b, and the TOT
+is (N_T - K_T) b. An undecodable tap pattern, a missing stamp or N_B not
+above N_A marks the hit bad. Nothing is fitted per run.
+
+The decoder's constants are listed below.
+
+========  ========  ==================================================================
+Constant  Value     Source
+========  ========  ==================================================================
+T         6250 ps   clock period
+e_A       17        centre of chain A's ripple window, counter probe at typical, schematic
+e_B       50        centre of chain B's ripple window, counter probe at typical, schematic
+K_T       -1.33     mean of N_T - TOT / b over the channel bench's six hits at typical, schematic
+========  ========  ==================================================================
+
+The calibration rounds the bin to a whole code difference. With f the
+fractional part of T / b and r = TOA / T, the TOA error variance is 1/12 + f
+(1 - f) r (1 + r) LSB squared, which is 0.54 LSB rms over the bench's six hits
+at f = 0.5. For the same reason the decoded TOA in ps steps back by up to
+N_A / (N_B - N_A) LSB where N_B - N_A changes by one code along a sweep of hit
+delay, while the TOA code N_A never moves against the hit.
+
+5. Performance
+--------------
+
+The figures below are those of the CI run of section 12, from the
+specification's benches, at typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85
+C) and fast (ff, 1.32 V, -20 C). "Extracted" means the drawn ring's
+extraction with the other blocks as schematics, and "model" the real-number
+model of section 8.
+
+=====================================  ================  ===========  ===========  ===========  =====================
+Figure                                 Limit             Typical      Slow         Fast         Bench, view
+=====================================  ================  ===========  ===========  ===========  =====================
+TOA bin                                at most 60 ps     30.66 ps     48.85 ps     20.55 ps     ring, extracted
+TOA error, six hits, rms               at most 0.6 LSB   0.590 LSB    0.590 LSB    0.383 LSB    channel, extracted
+TOT error, six hits, rms               at most 100 ps    16.6 ps      55.8 ps      17.3 ps      channel, extracted
+hits wrong                             0                 0            0            0            channel, extracted
+start-up                               at most 40 ns     21.18 ns     21.98 ns     20.75 ns     channel, extracted
+power at 1 MHz of hits                 at most 0.03 mW   0.02837 mW   0.01954 mW   0.04048 mW   channel, extracted
+self-test count error                  at most 1         0.06         0.80         0.62         selftest, extracted
+self-test flag errors                  0                 0            0            0            selftest, extracted
+TOA DNL, worst of 200 rings            at most 0.5 LSB   1.05 LSB     0.98 LSB     1.07 LSB     model
+code reversals, 200 rings              0                 0            0            0            model
+model bin against transistor ring      at most 5%        3.79%        4.31%        3.05%        model, extracted
+=====================================  ================  ===========  ===========  ===========  =====================
+
+The model rows give the worse of two mismatch samples, each of 200 rings. The
+power row is judged at typical only. The ring's bins with 10 mismatch
+samples at slow and 1.08 V lie within 0.729 and 1.294 of their mean at -20 C
+and 85 C (limits 0.5 and 1.5, ring bench, extracted). The stretch goals are
+not met: the bin at typical is 30.66 ps against 30 ps, and the TOA error at
+typical 0.590 LSB against 0.45 LSB.
+
+The plots below are drawn by doc/figures.py from the CI run's channel runs,
+from the ring deck and the model sweep without mismatch that make
+model-corners runs, and from the CI run's model runs for the DNL of section 8.
+
+.. image:: ring_bins.png
+
+.. image:: toa_error.png
+
+.. image:: tot_error.png
+
+The crossings of the specification's ranges were run once outside CI (make
+crossings). At ss, 1.08 V and -20 C every channel row holds (TOA error 0.557
+LSB, TOT error 40.3 ps). At ff, 1.08 V and 85 C the TOA error is 0.794 LSB,
+because two hits' calibration counted one code less than the others.
+
+6. Power
+--------
+
+The power row adds the quiescent power at 160 MHz to the mean energy of the
+six bench hits times a 1 MHz hit rate. The split at each corner is given
+below (channel bench, extracted ring).
+
+==========================  ==========  ==========  ==========
+Figure                      Typical     Slow        Fast
+==========================  ==========  ==========  ==========
+quiescent power             11.15 uW    8.62 uW     14.36 uW
+mean energy per hit         17.22 pJ    10.93 pJ    26.13 pJ
+total at 1 MHz of hits      28.37 uW    19.54 uW    40.48 uW
+==========================  ==========  ==========  ==========
+
+When idle only the clock Schmitt, delay D, the synchroniser and the pins of
+two clock gates toggle. The logic's clock is stopped outside test mode by a
+gate in the steering.
+
+7. Mismatch
+-----------
+
+A bin lies between two tap crossings of opposite direction, each taken by its
+own sampler, so its mismatch sigma adds the stage, both tap directions and
+two sampler apertures. The terms below come from block runs with many
+mismatch-drawn instances in one deck. The stage and tap row is the stage and
+tap array bench's (32 schematic units, two draws at typical in CI, the other
+corners from separate runs of the same bench).
+
+============================================  =============  =============  =============
+Term                                          Typical        Slow           Fast
+============================================  =============  =============  =============
+stage and tap crossings, per bin, LSB         0.061, 0.063   0.065, 0.068   0.059
+sampler aperture sigma, rising tap            3.13, 5.28 ps  5.94, 9.67 ps  1.63, 2.81 ps
+sampler aperture sigma, falling tap           2.25, 2.23 ps  3.83, 3.77 ps  1.47, 1.47 ps
+sampler aperture, rising less falling         -7.3, -5.5 ps  -5.5, -2.9 ps  -7.5, -6.3 ps
+============================================  =============  =============  =============
+
+The sampler rows are those of the model bench's sampler run in CI (24
+samplers on the drawn ring's tap edge, two mismatch draws at each corner,
+schematic samplers). The samplers hold most of the sigma, and their rising
+less falling aperture adds a systematic term that alternates from bin to
+bin. Together they set the DNL of section 8.
+
+8. Model
+--------
+
+rtl/talro_model.sv is a real-number SystemVerilog model of the channel's
+timing. Transition j of the ring occurs at t_j = t_0 + the sum of the stage
+delays before it, each the rising or falling delay of its stage's parity plus
+a mismatch draw. Sampler i reads its tap at the bank's clock plus its own
+aperture offset for the direction of the tap's crossing. Counter bit k of
+chain X moves at chain X's step plus its ripple delay. The model produces the
+three stamps of the transistors, and the product decoder decodes them.
+
+The model bench (python3 -m talro.model_bench, through the sign-off command)
+takes the parameters at each corner and mismatch sample from block runs: 16
+units of an even and an odd stage cut from the extracted ring, each between
+two neighbours and loaded as in the channel; 24 samplers on the drawn stage's
+tap edge, whose thresholds are bisected in one run per step; and the counter
+with a ring-like tap clock. It then sweeps the hit delay over 12.5 ns in 16384
+steps for 200 seeded rings, and runs the transistor ring bench of its own for
+the agreement row.
+
+The model's parameters at each corner, without mismatch, are listed below
+(make model-corners, the logic bench's corner table).
+
+=============================  ============  ============  ============
+Parameter, ps                  Typical       Slow          Fast
+=============================  ============  ============  ============
+stage rise, even and odd       31.20, 31.34  50.05, 50.27  20.66, 20.75
+stage fall, even and odd       31.93, 32.08  51.02, 51.26  21.36, 21.46
+tap rise, even and odd         58.63, 57.87  92.88, 91.68  38.87, 38.39
+tap fall, even and odd         56.90, 56.30  91.79, 90.84  37.71, 37.30
+sampler aperture, rising tap   -52.25        -87.75        -35.25
+sampler aperture, falling tap  -44.75        -79.75        -27.75
+chain A ripple, bits 0 and 4   347, 826      556, 1345     231, 554
+chain B ripple, bits 0 and 4   384, 891      626, 1464     251, 593
+=============================  ============  ============  ============
+
+.. image:: model_dnl.png
+
+9. Self-test
+------------
+
+In test mode the receiver ignores hits, the logic raises ring_run for exactly
+8 clock periods, counts rising edges of counter bit a0 and sets st_pass when
+the count lies inside the window. The expected count is the ring frequency
+times four clock periods.
+
+The logic bench drives the logic with the model's ring at each corner of
+the model's corner table, and the flow maps the logic to 97 cells of
+sg13g2_stdcell, 20 of them flip-flops, with clk at 6.25 ns and a0 at 2.0 ns.
+The self-test figures are listed below, from the CI run.
+
+======================================  ================  ========================
+Figure                                  Value             Bench, view
+======================================  ================  ========================
+count, typical, slow, fast              13, 9, 20         selftest, extracted ring
+count error against the ring frequency  0.06, 0.80, 0.62  selftest, extracted ring
+flag errors                             0                 selftest, extracted ring
+logic bench failures                    0                 logic bench, model ring
+unknown outputs after reset             0                 logic reset test
+routing violations                      0                 OpenROAD flow
+worst setup slack, slow and fast        0.483, 1.263 ns   OpenROAD flow, 5% derate
+worst hold slack, slow and fast         0.247, 0.075 ns   OpenROAD flow, 5% derate
+======================================  ================  ========================
+
+10. Layout
+----------
+
+The ring, its tap inverters, load gates and dummies are drawn by
+layout/ring.py as unit slices in two folded rows with a dummy slice at each
+row end, 1889.7 um squared. Every stage-to-stage wire, the wrap included, has
+the same length and the same neighbours. Taps leave on one side at one pitch
+towards the banks. The drawn ring passes the kit's DRC and LVS (318 devices,
+65 ports) in signoff/ring.toml. The extraction adds 313.7 fF of wiring, and
+the spread of node capacitance is 3.67% over the ring nodes and 3.75% over
+the taps.
+
+.. image:: ring_layout.png
+
+11. Rows not met
+----------------
+
+The rows and goals below are not met. Each stands in signoff/pending with the
+run that gave its figure, and doc/failures.rst gives the attempts made.
+
+===========================  ===============  ===========================  =============================
+Row or goal                  Limit            Best figure                  Run, view
+===========================  ===============  ===========================  =============================
+toa_dnl                      at most 0.5 LSB  0.98 to 1.07 LSB by corner   model bench, CI
+aperture_skew (project)      -2 to 2 ps       4.88 ps slow, -2.68 ps fast  sampler bench, schematic
+sync_margin (project)        at least 0 ps    -3230 ps at slow and -20 C   synchroniser bench, schematic
+bin sigma budget (project)   0.12 LSB         0.165 to 0.199 LSB           block benches, schematic
+fast, 1.08 V, 85 C crossing  0.6 LSB          0.794 LSB                    channel, extracted ring
+toa_bin_stretch (goal)       30 ps            30.66 ps                     ring, extracted ring
+toa_error_stretch (goal)     0.45 LSB         0.590 LSB                    channel, extracted ring
+===========================  ===============  ===========================  =============================
+
+The DNL is set by the samplers. Without mismatch the model gives 0.33 LSB at
+typical, from the rising less falling aperture on the drawn tap's edge, and
+the aperture sigma adds the rest (design failures 20 and 23). The
+synchroniser's time constant at slow and cold is 224 ps, so delay D would
+need about 3.8 ns to hold 15 time constants (design failure 15).
+
+12. Verification
+----------------
+
+CI runs `signoff run` on signoff/talro.toml and signoff/ring.toml after the
+unit tests. Only a run whose last line is SIGNOFF PASS is signed off, and
+SIGNOFF OPEN means that every item that failed stands in signoff/pending.
+
+The CI run of commit 7a20546 on a clean clone, with 8 cores, gave SIGNOFF
+PASS for the drawn ring and SIGNOFF OPEN for the channel. The channel met 23
+of its 26 rows at every corner and mismatch sample. The three it missed,
+toa_dnl, aperture_skew and sync_margin, stand in signoff/pending with the
+figures of sections 5 and 11. Every planted fault was caught: a keeper of the
+sampler ten times too wide by bank_sampling, every count bit's output pull-up
+2 um long by monotonic through the model, the self-test's lower window
+compare off by one by logic_bench, and a stop wire left on Metal2 by the
+ring's tap spread. The run took 67.7 min of wall time and 305.7 min of
+CPU.
+
+The unit tests (make test) check the decoder over every phase and both
+chains, the bench stimulus, the benches' figure code, the model's DNL, code
+reversal and block-result code, and the flow and logic benches' report code.

@@ -312,53 +312,57 @@ product decoder. The run stops five clock periods after the hit, and its row
 is the same as the first row of `make channel`.
 
 The table gives the time of each command from one run on this machine, with
-other simulations sharing its 8 cores.
+other simulations sharing its 8 cores. The model-corners line is an estimate
+from the model bench's runs in CI, 5.8 to 6.8 min each.
 
 | Command | CPU time | Wall time |
 |---|---|---|
-| make test, co-simulation library and model included | TEST_CPU | TEST_WALL |
+| make test on a fresh clone, co-simulation library and model built | 37 s | 37 s |
 | make demo, ring drawing included | 7.6 min | 7.6 min |
 | make channel | 29.2 min | 29.2 min |
 | make flow | 1.0 min | 0.9 min |
-| make model-corners | MC_CPU | MC_WALL |
+| make model-corners, three model bench runs at once | about 19 min | about 7 min |
 
 The whole CI run is timed in section 5.
 
 ## 5. Time
 
-A whole `.ci/run` on a clean clone of commit 65919a9, with an empty HOME on 8
-cores, took 34.5 min of wall time and 200.4 min of CPU (user time of `time
-.ci/run`; 0.4 min of system time), and ended with SIGNOFF PASS for the ring
+A whole `.ci/run` on a clean clone of commit 7a20546, with an empty HOME on 8
+cores, took 67.7 min of wall time and 305.7 min of CPU (user time of `time
+.ci/run`; 1.0 min of system time), and ended with SIGNOFF PASS for the ring
 and SIGNOFF OPEN for the channel, every open item listed in signoff/pending.
-On fewer cores the wall time grows toward the CPU time over the cores, to
-about 50 min on 4 cores and 100 min on 2 (estimate from the CPU time, not
-run).
+The channel's benches took 41 min (2489 s) and its planted faults 23
+min (1380 s), one after the other. On fewer cores the wall time grows toward the CPU
+time over the cores: about 85 min on 4 cores, and about 155 min on 2, over
+CI's 120 min (estimates from the CPU time, not run).
 
-The table gives each bench's time per run in that CI run. Each ngspice run
-takes one thread, and the sign-off command ran at most 8 at once, so the
-wall time of a run stands for its CPU time.
+The table gives each bench's time per run in that CI run, from the first to
+the last file of each run's folder. Each ngspice run takes one thread, and
+the sign-off command ran at most 8 at once, so the wall time of a run stands
+for its CPU time.
 
 | Bench | Typical | Slow | Fast | Runs in CI | Total |
 |---|---|---|---|---|---|
-| channel | 24.8 min | 24.2 min | 25.5 min | 3 | 74.4 min |
-| selftest | 14.8 min | 12.8 min | 19.1 min | 3 | 46.6 min |
-| ring, no mismatch | 2.0 min | 2.4 min | 1.7 min | 3 | 6.1 min |
-| ring, mismatch at slow, -20 C and 85 C | | 2.4 to 2.6 min | | 20 | 49.9 min |
-| ring in signoff/ring.toml | 2.0 min | 2.3 min | 1.6 min | 3 | 5.9 min |
-| ring_array, mismatch | 1.8 to 1.9 min | | | 2 | 3.6 min |
-| sync, -20 C and 85 C | | 2.2 and 2.3 min | | 2 | 4.5 min |
-| tspc | 0.9 min | 0.9 min | 0.9 min | 3 | 2.6 min |
-| bank_clock | 1.1 min | 0.9 min | 1.1 min | 3 | 3.1 min |
-| bank_hold | 0.2 min | 0.2 min | 0.2 min | 3 | 0.7 min |
+| channel | 26.9 min | 26.2 min | 28.4 min | 3 | 81.5 min |
+| selftest | 15.6 min | 13.6 min | 21.5 min | 3 | 50.7 min |
+| model, two mismatch samples | 6.5 min each | 6.7 and 6.8 min | 6.2 and 6.6 min | 6 | 39.3 min |
+| ring, no mismatch | 2.0 min | 2.5 min | 1.6 min | 3 | 6.1 min |
+| ring, mismatch at slow, -20 C and 85 C | | 2.5 to 3.2 min | | 20 | 56.6 min |
+| ring in signoff/ring.toml | 1.9 min | 2.4 min | 1.6 min | 3 | 5.9 min |
+| ring_array, mismatch | 1.9 and 2.0 min | | | 2 | 3.9 min |
+| sync, -20 C and 85 C | | 2.5 and 2.5 min | | 2 | 5.0 min |
+| tspc | 1.1 min | 1.0 min | 1.1 min | 3 | 3.2 min |
+| bank_clock | 1.0 min | 1.1 min | 1.3 min | 3 | 3.4 min |
+| bank_hold | 0.2 min | 0.2 min | 0.2 min | 3 | 0.6 min |
+| flow, logic_bench, logic_reset | 0.9 min, under 0.1 min, under 0.1 min | | | 3 | 0.9 min |
 
-The planted faults took 63 s (sampler keeper, bank clock bench at three
-corners) and 4 s (stop lane, ring capacitance command). The sampler array
-bench runs outside CI (`make sampler-array`): 7.5 to 8.6, 12.2 to 13.5 and 5.4
-to 6.5 min per run at typical, slow and fast, two runs each, all six at once.
-Outside CI, the crossings take about 33 min of CPU each, most of it the
-channel, and the supply sweep four channel runs. The flow bench, which joined
-after that CI run, took 50 s of wall time and 59 s of CPU in `signoff sim`.
-
+The planted faults took 1380 s together: the model fault reruns the model
+bench at three corners with two samples each, the sampler keeper fault the
+bank clock bench at three corners, and the logic fault the logic bench. The
+ring's stop lane fault took 4 s in signoff/ring.toml. The sampler array bench runs outside CI (`make sampler-array`): 7.5
+to 8.6, 12.2 to 13.5 and 5.4 to 6.5 min per run at typical, slow and fast, two
+runs each, all six at once. Outside CI, the crossings take about 33 min of
+CPU each, most of it the channel, and the supply sweep four channel runs.
 
 ## 6. Layout of the repository
 
