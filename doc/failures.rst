@@ -432,3 +432,14 @@ other code of that edge, so the sweep was monotonic apart from the flag. The
 decoder now takes code -1 in bank A as a hit at the edge when both chains
 read zero, and flags every other negative code as before. The same stamps
 then decode with no bad hit and no reversal.
+
+26. Planted model fault crashed at the fast corner
+--------------------------------------------------
+
+A CI run ended with SIGNOFF FAIL because the planted fault counter_bit_length
+gave no figure at fast: the model bench's counter run ended before chain B's
+bit 4 rose, whose delay the slip had stretched to 1.3 ns, and the bench
+stopped on the failed measure (model bench under the fault, fast). A crash
+is no catch. The counter run now lasts 3 ns beyond the tap's 16th edge, and
+the next CI run caught the fault at every corner, with 10788 to 29244 code
+reversals over 200 rings.
