@@ -189,7 +189,7 @@ because two hits' calibration counted one code less than the others.
 
 The power row adds the quiescent power at 160 MHz to the mean energy of the
 six bench hits times a 1 MHz hit rate. The split at each corner is given
-below (channel bench, extracted ring).
+below (channel bench in the CI run, extracted ring).
 
 ==========================  ==========  ==========  ==========
 Figure                      Typical     Slow        Fast
@@ -237,7 +237,10 @@ delays before it, each the rising or falling delay of its stage's parity plus
 a mismatch draw. Sampler i reads its tap at the bank's clock plus its own
 aperture offset for the direction of the tap's crossing. Counter bit k of
 chain X moves at chain X's step plus its ripple delay. The model produces the
-three stamps of the transistors, and the product decoder decodes them.
+three stamps of the transistors, and the product decoder decodes them. It
+takes the clock and hit paths as equal, as their replicas intend, and the
+synchroniser's set-up as 20 ps, which no block run measures, so its TOA
+carries no latency residue and its TOT stamp lacks bank T's own offset.
 
 The model bench (python3 -m talro.model_bench, through the sign-off command)
 takes the parameters at each corner and mismatch sample from block runs: 16

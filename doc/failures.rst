@@ -442,4 +442,17 @@ bit 4 rose, whose delay the slip had stretched to 1.3 ns, and the bench
 stopped on the failed measure (model bench under the fault, fast). A crash
 is no catch. The counter run now lasts 3 ns beyond the tap's 16th edge, and
 the next CI run caught the fault at every corner, with 10788 to 29244 code
-reversals over 200 rings.
+reversals over 200 rings. Two slips tried before, on copies at typical, were
+no catch either: a carry pull-up of every bit 0.2 um wide moved only bits
+that a 12.5 ns sweep never reads, and the counter tap input's pull-up 1.3 um
+long stopped chain B from counting, so the counter run failed.
+
+27. Sampler apertures wrong at slow
+-----------------------------------
+
+The model bench's sampler run at slow first gave lanes pinned to both ends
+of their window and, without mismatch, a rising aperture of +21 ps against a
+falling one of -173 ps (model bench and make model-corners at slow). Each
+run ended 1 ns after the clock's source edge, before a slow sampler's output
+had settled, so the bisection read the output's previous level. The run now
+lasts 1.8 ns after the edge, and the same deck gave -87.8 and -79.8 ps.

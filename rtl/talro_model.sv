@@ -4,9 +4,7 @@
 
 `timescale 1ps / 1fs
 
-module talro_model #(
-    parameter real PERIOD_PS = 6250.0
-) (
+module talro_model (
     input  logic        hit,
     input  logic        clk,
     input  logic        test_mode,
@@ -187,10 +185,6 @@ module talro_model #(
              - 0.5 * (aperture_rise + aperture_fall);
     endfunction
 
-    function automatic real mean_bin();
-        return ring_period / PHASES;
-    endfunction
-
     // -------------------------------------------------------------------------
     // Samplers
     // -------------------------------------------------------------------------
@@ -310,8 +304,8 @@ module talro_model #(
             tot_valid = 1'b1;
         end
 
-    // Edges A and B sample, the pixel takes the stamps at the second edge
-    // after B, and the fourth token stage re-arms at the edge after that.
+    // Edges A and B sample. The pixel takes the stamps at the second edge
+    // after B, the fourth edge, where the token's fourth stage re-arms.
     always @(posedge clk)
         if (started && (edges > 0 || $realtime - hit_time >= setup)) begin
             edges = edges + 1;
