@@ -25,31 +25,30 @@ module talro_model (
     localparam int BITS     = 5;
     localparam int EDGE_IN  = STAGES + 2 * BITS;
 
+    // classes of a stage and its tap, and directions of an edge
+    localparam int EVEN = 0;
+    localparam int ODD  = 1;
+    localparam int WRAP = 2;
+    localparam int FALL = 0;
+    localparam int RISE = 1;
+
     // -------------------------------------------------------------------------
     // Block parameters, in ps
     // -------------------------------------------------------------------------
 
-    // Means and mismatch sigmas from the block runs. A rising stage or tap
-    // delay is the one whose output rises. Even and odd stages differ in the
-    // drawn ring's wiring and in their taps' bank T load, so each parity has
-    // its own means. An aperture offset is the sampling instant less the bank
-    // clock's arrival, for a rising or a falling data edge at the sampler.
-    real stage_rise_even     = 30.0;
-    real stage_rise_odd      = 30.0;
-    real stage_fall_even     = 30.0;
-    real stage_fall_odd      = 30.0;
-    real stage_rise_sigma    = 0.0;
-    real stage_fall_sigma    = 0.0;
-    real tap_rise_even       = 20.0;
-    real tap_rise_odd        = 20.0;
-    real tap_fall_even       = 20.0;
-    real tap_fall_odd        = 20.0;
-    real tap_rise_sigma      = 0.0;
-    real tap_fall_sigma      = 0.0;
-    real aperture_rise       = 0.0;
-    real aperture_fall       = 0.0;
-    real aperture_rise_sigma = 0.0;
-    real aperture_fall_sigma = 0.0;
+    // Means per class and direction from the block runs without mismatch,
+    // and mismatch sigmas per direction. A stage's, tap's or aperture's
+    // direction is that of its output edge: a rising stage delay ends on a
+    // rising node, a rising tap delay on a rising tap, and a rising aperture
+    // offset belongs to a rising tap at the sampler. Stage 0 and tap 0 form
+    // the wrap class, the other stages and taps the even and odd classes. An
+    // aperture offset is the sampling instant less the bank clock's arrival.
+    real stage_mean    [3][2];         // [class][falling, rising]
+    real tap_mean      [3][2];
+    real aperture_mean [3][2];
+    real stage_sigma    [2];           // [falling, rising]
+    real tap_sigma      [2];
+    real aperture_sigma [2];
 
     // counter bit delays from the counter tap's crossing, chain A then B
     real ripple [2*BITS];
@@ -67,11 +66,14 @@ module talro_model (
     // Parameters from the command line
     // -------------------------------------------------------------------------
 
-    // Means and ripples must be given. Sigmas and aperture offsets are zero
-    // unless given, which leaves a ring without mismatch.
-    function automatic real argument(input string name, input logic required);
+    // Even and odd stage and tap means and the ripples must be given, as
+    // +stage_rise_even=31.2 and +ripple0=340. Wrap means not given take the
+    // even class's. Sigmas and aperture offsets are zero unless given, which
+    // leaves a ring without mismatch.
+    function automatic real argument(input string name, input logic required,
+                                     input real fallback);
         real value;
-        value = 0.0;
+        value = fallback;
         if (!$value$plusargs({name, "=%f"}, value) && required) begin
             $display("error: plusarg +%s missing", name);
             $fatal(1);
@@ -79,25 +81,28 @@ module talro_model (
         return value;
     endfunction
 
+    function automatic string direction_name(input int direction);
+        return direction == RISE ? "rise" : "fall";
+    endfunction
+
     task automatic read_parameters();
-        stage_rise_even     = argument("stage_rise_even", 1'b1);
-        stage_rise_odd      = argument("stage_rise_odd", 1'b1);
-        stage_fall_even     = argument("stage_fall_even", 1'b1);
-        stage_fall_odd      = argument("stage_fall_odd", 1'b1);
-        tap_rise_even       = argument("tap_rise_even", 1'b1);
-        tap_rise_odd        = argument("tap_rise_odd", 1'b1);
-        tap_fall_even       = argument("tap_fall_even", 1'b1);
-        tap_fall_odd        = argument("tap_fall_odd", 1'b1);
-        stage_rise_sigma    = argument("stage_rise_sigma", 1'b0);
-        stage_fall_sigma    = argument("stage_fall_sigma", 1'b0);
-        tap_rise_sigma      = argument("tap_rise_sigma", 1'b0);
-        tap_fall_sigma      = argument("tap_fall_sigma", 1'b0);
-        aperture_rise       = argument("aperture_rise", 1'b0);
-        aperture_fall       = argument("aperture_fall", 1'b0);
-        aperture_rise_sigma = argument("aperture_rise_sigma", 1'b0);
-        aperture_fall_sigma = argument("aperture_fall_sigma", 1'b0);
+        string d;
+        for (int direction = FALL; direction <= RISE; direction++) begin
+            d = direction_name(direction);
+            for (int c = EVEN; c <= ODD; c++) begin
+                stage_mean[c][direction]    = argument({"stage_", d, c == EVEN ? "_even" : "_odd"}, 1'b1, 0.0);
+                tap_mean[c][direction]      = argument({"tap_", d, c == EVEN ? "_even" : "_odd"}, 1'b1, 0.0);
+                aperture_mean[c][direction] = argument({"aperture_", d, c == EVEN ? "_even" : "_odd"}, 1'b0, 0.0);
+            end
+            stage_mean[WRAP][direction]    = argument({"stage_", d, "_wrap"}, 1'b0, stage_mean[EVEN][direction]);
+            tap_mean[WRAP][direction]      = argument({"tap_", d, "_wrap"}, 1'b0, tap_mean[EVEN][direction]);
+            aperture_mean[WRAP][direction] = argument({"aperture_", d, "_wrap"}, 1'b0, aperture_mean[EVEN][direction]);
+            stage_sigma[direction]    = argument({"stage_", d, "_sigma"}, 1'b0, 0.0);
+            tap_sigma[direction]      = argument({"tap_", d, "_sigma"}, 1'b0, 0.0);
+            aperture_sigma[direction] = argument({"aperture_", d, "_sigma"}, 1'b0, 0.0);
+        end
         for (int i = 0; i < 2 * BITS; i++)
-            ripple[i] = argument($sformatf("ripple%0d", i), 1'b1);
+            ripple[i] = argument($sformatf("ripple%0d", i), 1'b1, 0.0);
     endtask
 
     // -------------------------------------------------------------------------
@@ -110,6 +115,14 @@ module talro_model (
 
     real transition  [PHASES + 1];     // time of transition j after the start
     real ring_period;
+
+    // Each tap's first two crossings after the start and the direction of
+    // the first, and each count bit's first step, kept per ring for the
+    // samplers.
+    real  tap_first   [STAGES];
+    real  tap_second  [STAGES];
+    logic first_rises [STAGES];
+    real  bit_first   [2*BITS];
 
     // -------------------------------------------------------------------------
     // Normal draws
@@ -139,6 +152,10 @@ module talro_model (
     // Ring geometry
     // -------------------------------------------------------------------------
 
+    function automatic int class_of(input int i);
+        return i == 0 ? WRAP : (i % 2 ? ODD : EVEN);
+    endfunction
+
     // Stopped, node i rests at 1 - i % 2 and tap i at i % 2. Transition j
     // toggles node j % 31, so a node's lap parity gives its direction.
     function automatic int node_rises(input int j);
@@ -159,18 +176,29 @@ module talro_model (
         return transition_time(j) + tap_delay[rises][j % STAGES];
     endfunction
 
+    // Sampler inputs of bank T: its 16 tap samplers on taps 0, 2, ..., 30,
+    // then its count samplers. A count bit's edge is no tap's, and its
+    // samplers take the mean of the even and odd classes.
+    function automatic real aperture_of(input int bank, input int input_index, input int direction);
+        int tap;
+        tap = bank == 2 ? 2 * input_index : input_index;
+        if (input_index >= (bank == 2 ? 16 : STAGES))
+            return 0.5 * (aperture_mean[EVEN][direction] + aperture_mean[ODD][direction]);
+        return aperture_mean[class_of(tap)][direction];
+    endfunction
+
     task automatic draw(input longint unsigned seed);
         state = seed;
         for (int i = 0; i < STAGES; i++) begin
-            stage_delay[1][i] = (i % 2 ? stage_rise_odd : stage_rise_even) + stage_rise_sigma * normal();
-            stage_delay[0][i] = (i % 2 ? stage_fall_odd : stage_fall_even) + stage_fall_sigma * normal();
-            tap_delay[1][i]   = (i % 2 ? tap_rise_odd : tap_rise_even) + tap_rise_sigma * normal();
-            tap_delay[0][i]   = (i % 2 ? tap_fall_odd : tap_fall_even) + tap_fall_sigma * normal();
+            stage_delay[RISE][i] = stage_mean[class_of(i)][RISE] + stage_sigma[RISE] * normal();
+            stage_delay[FALL][i] = stage_mean[class_of(i)][FALL] + stage_sigma[FALL] * normal();
+            tap_delay[RISE][i]   = tap_mean[class_of(i)][RISE] + tap_sigma[RISE] * normal();
+            tap_delay[FALL][i]   = tap_mean[class_of(i)][FALL] + tap_sigma[FALL] * normal();
         end
         for (int bank = 0; bank < 3; bank++)
             for (int i = 0; i < EDGE_IN; i++) begin
-                offset[bank][1][i] = aperture_rise + aperture_rise_sigma * normal();
-                offset[bank][0][i] = aperture_fall + aperture_fall_sigma * normal();
+                offset[bank][RISE][i] = aperture_of(bank, i, RISE) + aperture_sigma[RISE] * normal();
+                offset[bank][FALL][i] = aperture_of(bank, i, FALL) + aperture_sigma[FALL] * normal();
             end
 
         // t_j = t_0 + sum of the stage delays that follow the start
@@ -178,11 +206,20 @@ module talro_model (
         for (int j = 1; j <= PHASES; j++)
             transition[j] = transition[j - 1] + stage_delay[node_rises(j)][j % STAGES];
         ring_period = transition[PHASES];
+
+        for (int k = 0; k < STAGES; k++) begin
+            tap_first[k]   = tap_time(k);
+            tap_second[k]  = tap_time(k + STAGES);
+            first_rises[k] = logic'(1 - node_rises(k));
+        end
+        for (int i = 0; i < 2 * BITS; i++)
+            bit_first[i] = tap_time((i / BITS) * STAGES) + ripple[i];
     endtask
 
     function automatic real replica();
-        return 0.25 * (tap_rise_even + tap_rise_odd + tap_fall_even + tap_fall_odd)
-             - 0.5 * (aperture_rise + aperture_fall);
+        return 0.25 * (tap_mean[EVEN][RISE] + tap_mean[ODD][RISE] + tap_mean[EVEN][FALL] + tap_mean[ODD][FALL])
+             - 0.25 * (aperture_mean[EVEN][RISE] + aperture_mean[ODD][RISE]
+                       + aperture_mean[EVEN][FALL] + aperture_mean[ODD][FALL]);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -196,17 +233,16 @@ module talro_model (
         span = s + offset - first;
         if (span <= 0.0)
             return 0;
-        return int'($ceil(span / ring_period));
+        return $rtoi($ceil(span / ring_period));
     endfunction
 
     // Tap k crosses first at transition k and then at k + 31, and each
     // family repeats every ring period.
     function automatic logic tap_level(input int k, input real s,
                                        input real offset_rise, input real offset_fall);
-        int first_rises, count;
-        first_rises = 1 - node_rises(k);
-        count = taken(tap_time(k), s, first_rises ? offset_rise : offset_fall)
-              + taken(tap_time(k + STAGES), s, first_rises ? offset_fall : offset_rise);
+        int count;
+        count = taken(tap_first[k], s, first_rises[k] ? offset_rise : offset_fall)
+              + taken(tap_second[k], s, first_rises[k] ? offset_fall : offset_rise);
         return logic'((k % 2) ^ (count & 1));
     endfunction
 
@@ -219,7 +255,7 @@ module talro_model (
         real first;
         int  with_rise, with_fall, low, high;
         logic level_low, level_high;
-        first     = tap_time(chain * STAGES) + ripple[chain * BITS + b];
+        first     = bit_first[chain * BITS + b];
         with_rise = taken(first, s, offset_rise);
         with_fall = taken(first, s, offset_fall);
         low  = (with_rise < with_fall) ? with_rise : with_fall;
@@ -240,17 +276,17 @@ module talro_model (
     task automatic sample_edge(input int bank, input real s,
                                output logic [30:0] taps, output logic [9:0] count);
         for (int k = 0; k < STAGES; k++)
-            taps[k] = tap_level(k, s, offset[bank][1][k], offset[bank][0][k]);
+            taps[k] = tap_level(k, s, offset[bank][RISE][k], offset[bank][FALL][k]);
         for (int i = 0; i < 2 * BITS; i++)
-            count[i] = count_bit(i / BITS, i % BITS, s, offset[bank][1][STAGES + i],
-                                 offset[bank][0][STAGES + i]);
+            count[i] = count_bit(i / BITS, i % BITS, s, offset[bank][RISE][STAGES + i],
+                                 offset[bank][FALL][STAGES + i]);
     endtask
 
     task automatic sample_tot(input real s, output logic [15:0] taps, output logic [9:0] count);
         for (int k = 0; k < 16; k++)
-            taps[k] = tap_level(2 * k, s, offset[2][1][k], offset[2][0][k]);
+            taps[k] = tap_level(2 * k, s, offset[2][RISE][k], offset[2][FALL][k]);
         for (int i = 0; i < 2 * BITS; i++)
-            count[i] = count_bit(i / BITS, i % BITS, s, offset[2][1][16 + i], offset[2][0][16 + i]);
+            count[i] = count_bit(i / BITS, i % BITS, s, offset[2][RISE][16 + i], offset[2][FALL][16 + i]);
     endtask
 
     // -------------------------------------------------------------------------
