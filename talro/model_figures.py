@@ -1,12 +1,13 @@
 # ==============================================================================
-# model_figures.py  DNL, code reversals and mean bin of model sweeps
+# model_figures.py  DNL, code reversals, bins and timing split of model sweeps
 # ==============================================================================
 
+import math
 import re
 from collections import defaultdict
 from dataclasses import dataclass
 
-from .constants import DESIGN, PHASES
+from .constants import DESIGN, PHASES, STAGES
 from .decoder import StampError, decode_stamp, parse_stamp
 
 
@@ -27,13 +28,40 @@ class Record:
     stamp: object
 
 
+@dataclass(frozen=True)
+class Sweep:
+    periods:   dict
+    records:   dict
+    crossings: dict
+
+
+# The tap crossings of transitions 31 to 93 after a ring's start: the second
+# and third crossings of every tap, and tap 0's fourth.
+CROSSINGS = PHASES + 1
+
 _RING = re.compile(r"^#\s*ring\s+(\d+)\s+period_ps\s+(\S+)\s*$")
+_CROSSINGS = re.compile(r"^#\s*ring\s+(\d+)\s+crossings_ps\s+(.*)$")
 _META = re.compile(r"#\s*ring\s+(\d+)\s+first\s+(\d+)\s+hits\s+(\d+)\s+edge\s+(-?\d+)\s*$")
 
 
+def _crossings(words, place):
+    if len(words) != CROSSINGS:
+        raise ModelError(f"{place}: {len(words)} crossings, expected {CROSSINGS}")
+    try:
+        times = [float(word) for word in words]
+    except ValueError:
+        raise ModelError(f"{place}: a crossing is not a number")
+    if not all(math.isfinite(time) for time in times):
+        raise ModelError(f"{place}: a crossing is not finite")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ModelError(f"{place}: crossings must rise")
+    return times
+
+
 def read_sweep(text, source="<sweep>"):
-    """Rings' periods and records, in sweep order, from the model bench."""
+    """Rings' periods, records and tap crossings, in sweep order."""
     periods = {}
+    crossings = {}
     records = defaultdict(list)
     for number, line in enumerate(text.splitlines(), start=1):
         place = f"{source}:{number}"
@@ -41,13 +69,25 @@ def read_sweep(text, source="<sweep>"):
             continue
         ring = _RING.match(line)
         if ring:
+            index = int(ring.group(1))
+            if index in periods:
+                raise ModelError(f"{place}: ring {index} given twice")
             try:
                 period = float(ring.group(2))
             except ValueError:
                 raise ModelError(f"{place}: period {ring.group(2)!r} is not a number")
-            if not period > 0:
+            if not period > 0 or not math.isfinite(period):
                 raise ModelError(f"{place}: period must be positive")
-            periods[int(ring.group(1))] = period
+            periods[index] = period
+            continue
+        crossing = _CROSSINGS.match(line)
+        if crossing:
+            index = int(crossing.group(1))
+            if index not in periods:
+                raise ModelError(f"{place}: ring {index} has no period line")
+            if index in crossings:
+                raise ModelError(f"{place}: ring {index} has two crossing lines")
+            crossings[index] = _crossings(crossing.group(2).split(), place)
             continue
         meta = _META.search(line)
         if meta is None:
@@ -72,7 +112,7 @@ def read_sweep(text, source="<sweep>"):
     missing = sorted(set(periods) - set(records))
     if missing:
         raise ModelError(f"{source}: ring {missing[0]} has no record")
-    return periods, dict(records)
+    return Sweep(periods, dict(records), crossings)
 
 
 # ------------------------------------------------------------------------------
@@ -185,3 +225,132 @@ def bin_error_pct(model_bin_ps, ring_bin_ps):
     if not ring_bin_ps > 0 or not model_bin_ps > 0:
         raise ModelError("bins must be positive")
     return abs(model_bin_ps - ring_bin_ps) / ring_bin_ps * 100.0
+
+
+def q_lsb(span_ps, steps, bin_ps):
+    """Hit delay step of a sweep in LSB, the count quantisation of its DNL."""
+    if not steps > 0 or not bin_ps > 0 or not span_ps > 0:
+        raise ModelError("span, steps and bin must be positive")
+    return span_ps / steps / bin_ps
+
+
+# ------------------------------------------------------------------------------
+# Bin classes
+# ------------------------------------------------------------------------------
+
+# Bin i of the ring bench lies between tap crossings 31 + i and 32 + i after
+# the start. Bins 0 to 30 start on second crossings and 31 to 61 on third
+# ones. Within a lap, the bin starting at tap 0 and the one ending there take
+# the wrap stage's terms, and the others those of the tap that they end on.
+LAPS  = ("second", "third")
+KINDS = ("even", "odd", "to_tap0", "from_tap0")
+BIN_CLASSES = tuple(f"{lap}_{kind}" for lap in LAPS for kind in KINDS)
+
+
+def bin_class(index):
+    if not 0 <= index < PHASES:
+        raise ModelError(f"bin {index} outside 0 to {PHASES - 1}")
+    start = index % STAGES
+    end = (start + 1) % STAGES
+    if start == 0:
+        kind = "from_tap0"
+    elif end == 0:
+        kind = "to_tap0"
+    else:
+        kind = "odd" if end % 2 else "even"
+    return f"{LAPS[index // STAGES]}_{kind}"
+
+
+def crossing_bins(times):
+    """The 62 bins between 63 tap crossings."""
+    if len(times) != CROSSINGS:
+        raise ModelError(f"{len(times)} crossings, expected {CROSSINGS}")
+    bins = [later - earlier for earlier, later in zip(times, times[1:])]
+    if not all(value > 0 for value in bins):
+        raise ModelError("a bin is not positive")
+    return bins
+
+
+def class_means(rings):
+    """Mean bin of each class over one or more rings' 62 bins."""
+    sums = defaultdict(float)
+    counts = defaultdict(int)
+    if not rings:
+        raise ModelError("no ring to take class means over")
+    for bins in rings:
+        if len(bins) != PHASES:
+            raise ModelError(f"{len(bins)} bins, expected {PHASES}")
+        for index, value in enumerate(bins):
+            sums[bin_class(index)] += value
+            counts[bin_class(index)] += 1
+    return {name: sums[name] / counts[name] for name in BIN_CLASSES}
+
+
+def class_error(model_rings, ring_bins):
+    """Worst |model less ring| class mean, in percent of the ring's mean bin.
+
+    model_rings holds the model's 62 bins of every ring and ring_bins those of
+    the ring run. Returns the figure and each class's (model, ring) means.
+    """
+    model = class_means(model_rings)
+    ring = class_means([ring_bins])
+    mean_bin = sum(ring_bins) / len(ring_bins)
+    if not mean_bin > 0:
+        raise ModelError("the ring run's mean bin must be positive")
+    worst = max(abs(model[name] - ring[name]) for name in BIN_CLASSES)
+    return worst / mean_bin * 100.0, {name: (model[name], ring[name]) for name in BIN_CLASSES}
+
+
+# ------------------------------------------------------------------------------
+# Timing split
+# ------------------------------------------------------------------------------
+
+# Means are named QUANTITY_DIRECTION_CLASS, as stage_rise_even, in ps. A
+# stage's direction is its node's, a tap's and an aperture's the tap's. A
+# rising tap crossing follows a falling node, so a rising bin edge at the
+# decision is late by half the falling less rising stage, by the rising less
+# falling tap, and early by the rising less falling aperture.
+CLASSES    = ("even", "odd", "wrap")
+DIRECTIONS = ("rise", "fall")
+MEANS = tuple(f"{quantity}_{direction}_{name}" for quantity in ("stage", "tap", "aperture")
+              for direction in DIRECTIONS for name in CLASSES)
+
+
+def _class_skew(m, name):
+    return ((m[f"stage_fall_{name}"] - m[f"stage_rise_{name}"]) / 2
+            + (m[f"tap_rise_{name}"] - m[f"tap_fall_{name}"])
+            - (m[f"aperture_rise_{name}"] - m[f"aperture_fall_{name}"]))
+
+
+def timing_split(m):
+    """Rising less falling, parity and wrap terms of the class means, in ps."""
+    missing = [name for name in MEANS if name not in m]
+    if missing:
+        raise ModelError(f"means missing: {', '.join(missing)}")
+
+    def x(direction, name):
+        return m[f"tap_{direction}_{name}"] - m[f"aperture_{direction}_{name}"]
+
+    def stage(direction, name):
+        return m[f"stage_{direction}_{name}"]
+
+    split = {}
+    split["skew_stage_ps"] = ((stage("fall", "even") + stage("fall", "odd"))
+                              - (stage("rise", "even") + stage("rise", "odd"))) / 4
+    split["skew_tap_ps"] = ((m["tap_rise_even"] + m["tap_rise_odd"])
+                            - (m["tap_fall_even"] + m["tap_fall_odd"])) / 2
+    split["skew_aperture_ps"] = -((m["aperture_rise_even"] + m["aperture_rise_odd"])
+                                  - (m["aperture_fall_even"] + m["aperture_fall_odd"])) / 2
+    split["skew_ps"] = split["skew_stage_ps"] + split["skew_tap_ps"] + split["skew_aperture_ps"]
+    split["skew_even_ps"] = _class_skew(m, "even")
+    split["skew_odd_ps"] = _class_skew(m, "odd")
+    split["parity_ps"] = (((x("rise", "even") + x("fall", "even"))
+                           - (x("rise", "odd") + x("fall", "odd"))) / 2
+                          + ((stage("rise", "even") + stage("fall", "even"))
+                             - (stage("rise", "odd") + stage("fall", "odd"))) / 4)
+    split["wrap_tap_ps"] = ((x("rise", "wrap") + x("fall", "wrap"))
+                            - (x("rise", "even") + x("fall", "even"))) / 2
+    split["wrap_stage_ps"] = ((stage("rise", "wrap") + stage("fall", "wrap"))
+                              - (stage("rise", "even") + stage("fall", "even"))) / 2
+    split["skew_wrap_ps"] = _class_skew(m, "wrap")
+    return split
