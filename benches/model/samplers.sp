@@ -1,17 +1,27 @@
-Model block run: sampler apertures
+Model block run: sampler apertures with mismatch
 * ==============================================================================
-* samplers.sp  Aperture offsets of 24 samplers, rising and falling data
+* samplers.sp  Aperture offsets of 24 samplers on even and odd taps
 * ==============================================================================
 
-* The model bench puts the cell netlists and model_stage15, an odd stage of
-* the extracted ring with its tap, ahead of this line. Every lane draws its
-* own mismatch.
+* The model bench puts the corner's header, with a seed of this deck's own,
+* the cell netlists and the stages cut from the extracted ring ahead of this
+* line. Every lane draws its own mismatch, and the bench runs several copies
+* of this deck side by side, each with its own seed. Each threshold is
+* bisected eleven times over 192 ps around an aperture of -50 ps, to 0.094
+* ps, a window that holds the nominal apertures of every corner, -26 to -88
+* ps, with 58 ps or six of the largest sigma (slow) to spare.
 
-.param tclk  = 0.9n
-.param tstop = {tclk + 1.8n}
-.csparam tclk   = {tclk}
-.csparam supply = {vdd}
-.csparam lanes  = 24
+.param tsettle = 0.5n
+.param tclk    = 0.9n
+.param tstop   = {tclk + 1.8n}
+.param lanes   = 24
+.csparam tsettle = {tsettle}
+.csparam tclk    = {tclk}
+.csparam supply  = {vdd}
+.csparam lanes   = {lanes}
+.csparam centre  = -50p
+.csparam window  = 192p
+.csparam steps   = 11
 .param tdat0 = {tclk}
 .param tdat1 = {tclk}
 .param tdat2 = {tclk}
@@ -39,44 +49,44 @@ Model block run: sampler apertures
 
 vsup vdd 0 pwl(0 0 0.2n {vdd})
 
+.include $ROOT/benches/model/lane_cells.spice
+
 * ------------------------------------------------------------------------------
 * Bank clock
 * ------------------------------------------------------------------------------
 
-vclk  ref_src 0 pwl(0 0 {tclk} 0 {tclk+100p} {vdd})
-rclk  ref_src ref_r 2k
-xci0  ref_n   ref_r vdd 0 sg13g2_inv_1
-xci1  ref     ref_n vdd 0 sg13g2_inv_1
-xgate clk     ref   vdd vdd 0 sg13g2_lgcp_1
-cclk  clk 0 10f
-
-* the edge bank's clock buffer and spine, with the pins of its other 17 samplers
-xck0  clk_1 clk   vdd 0 sg13g2_inv_2
-xck1  clk_2 clk_1 vdd 0 sg13g2_inv_4
-xck2  clk_3 clk_2 vdd 0 sg13g2_inv_16
-xck3  clk_s clk_3 vdd 0 sg13g2_inv_16
-xck4  clk_s clk_3 vdd 0 sg13g2_inv_16
-cwire clk_s 0 30f
-cpins clk_s 0 107f
+xclock clk_s vdd 0 model_bank_clock
+cpins  clk_s 0 {(41 - lanes) * 6.3f}
 
 * ------------------------------------------------------------------------------
 * Lanes
 * ------------------------------------------------------------------------------
 
-* Each lane is a stage of the drawn ring with its tap, driven by a ring stage
-* and loaded by the next one. The tap carries the sampler under test, the
-* other edge bank's sampler input and the channel's tap wire. Lanes 0 to 11
-* take a rising tap, 12 to 23 a falling one, each at its own time.
-.subckt model_lane src d clk q vdd vss
+* Each lane is an even (14) or odd (15) stage of the drawn ring with its tap,
+* driven by a ring stage and loaded by the next one. The tap carries the
+* sampler under test, the other samplers' data inputs and the channel's tap
+* wire. Two inversions lie between a lane's source and its stage's node, so a
+* falling source gives a rising tap. Lanes 0 to 11 take a rising tap, 12 to
+* 23 a falling one, six even and six odd lanes each.
+.subckt model_sampler_even src p y d clk q vdd vss
 rsrc  src   src_r 2k
-xsh   src_r vdd   pre  vdd vss ring_stage
-xst   pre   node  d    vdd vss model_stage15
-xnx   node  vdd   next vdd vss ring_stage
-xib   d     idle  vdd vss ring_dummy
-cd    d     vss 5f
-xs    d     clk   q vdd vss tspc
-cq    q     vss 5f
-.ends model_lane
+xsh   src_r vdd   p    vdd vss ring_stage
+xst   p     y     d    vdd vss model_stage14
+xnx   y     vdd   next vdd vss ring_stage
+xs    d     clk   q    vdd vss tspc
+cq    q     vss   5f
+xl    d     vdd   vss  model_even_inputs
+.ends model_sampler_even
+
+.subckt model_sampler_odd src p y d clk q vdd vss
+rsrc  src   src_r 2k
+xsh   src_r vdd   p    vdd vss ring_stage
+xst   p     y     d    vdd vss model_stage15
+xnx   y     vdd   next vdd vss ring_stage
+xs    d     clk   q    vdd vss tspc
+cq    q     vss   5f
+xl    d     vdd   vss  model_odd_inputs
+.ends model_sampler_odd
 
 vd0   src0   0 pulse({vdd} 0 {tdat0} 100p 100p 20n 40n)
 vd1   src1   0 pulse({vdd} 0 {tdat1} 100p 100p 20n 40n)
@@ -103,114 +113,41 @@ vd21  src21  0 pulse(0 {vdd} {tdat21} 100p 100p 20n 40n)
 vd22  src22  0 pulse(0 {vdd} {tdat22} 100p 100p 20n 40n)
 vd23  src23  0 pulse(0 {vdd} {tdat23} 100p 100p 20n 40n)
 
-xl0   src0   d0   clk_s q0   vdd 0 model_lane
-xl1   src1   d1   clk_s q1   vdd 0 model_lane
-xl2   src2   d2   clk_s q2   vdd 0 model_lane
-xl3   src3   d3   clk_s q3   vdd 0 model_lane
-xl4   src4   d4   clk_s q4   vdd 0 model_lane
-xl5   src5   d5   clk_s q5   vdd 0 model_lane
-xl6   src6   d6   clk_s q6   vdd 0 model_lane
-xl7   src7   d7   clk_s q7   vdd 0 model_lane
-xl8   src8   d8   clk_s q8   vdd 0 model_lane
-xl9   src9   d9   clk_s q9   vdd 0 model_lane
-xl10  src10  d10  clk_s q10  vdd 0 model_lane
-xl11  src11  d11  clk_s q11  vdd 0 model_lane
-xl12  src12  d12  clk_s q12  vdd 0 model_lane
-xl13  src13  d13  clk_s q13  vdd 0 model_lane
-xl14  src14  d14  clk_s q14  vdd 0 model_lane
-xl15  src15  d15  clk_s q15  vdd 0 model_lane
-xl16  src16  d16  clk_s q16  vdd 0 model_lane
-xl17  src17  d17  clk_s q17  vdd 0 model_lane
-xl18  src18  d18  clk_s q18  vdd 0 model_lane
-xl19  src19  d19  clk_s q19  vdd 0 model_lane
-xl20  src20  d20  clk_s q20  vdd 0 model_lane
-xl21  src21  d21  clk_s q21  vdd 0 model_lane
-xl22  src22  d22  clk_s q22  vdd 0 model_lane
-xl23  src23  d23  clk_s q23  vdd 0 model_lane
+xl0   src0   p0   y0   d0   clk_s q0   vdd 0 model_sampler_even
+xl1   src1   p1   y1   d1   clk_s q1   vdd 0 model_sampler_even
+xl2   src2   p2   y2   d2   clk_s q2   vdd 0 model_sampler_even
+xl3   src3   p3   y3   d3   clk_s q3   vdd 0 model_sampler_even
+xl4   src4   p4   y4   d4   clk_s q4   vdd 0 model_sampler_even
+xl5   src5   p5   y5   d5   clk_s q5   vdd 0 model_sampler_even
+xl6   src6   p6   y6   d6   clk_s q6   vdd 0 model_sampler_odd
+xl7   src7   p7   y7   d7   clk_s q7   vdd 0 model_sampler_odd
+xl8   src8   p8   y8   d8   clk_s q8   vdd 0 model_sampler_odd
+xl9   src9   p9   y9   d9   clk_s q9   vdd 0 model_sampler_odd
+xl10  src10  p10  y10  d10  clk_s q10  vdd 0 model_sampler_odd
+xl11  src11  p11  y11  d11  clk_s q11  vdd 0 model_sampler_odd
+xl12  src12  p12  y12  d12  clk_s q12  vdd 0 model_sampler_even
+xl13  src13  p13  y13  d13  clk_s q13  vdd 0 model_sampler_even
+xl14  src14  p14  y14  d14  clk_s q14  vdd 0 model_sampler_even
+xl15  src15  p15  y15  d15  clk_s q15  vdd 0 model_sampler_even
+xl16  src16  p16  y16  d16  clk_s q16  vdd 0 model_sampler_even
+xl17  src17  p17  y17  d17  clk_s q17  vdd 0 model_sampler_even
+xl18  src18  p18  y18  d18  clk_s q18  vdd 0 model_sampler_odd
+xl19  src19  p19  y19  d19  clk_s q19  vdd 0 model_sampler_odd
+xl20  src20  p20  y20  d20  clk_s q20  vdd 0 model_sampler_odd
+xl21  src21  p21  y21  d21  clk_s q21  vdd 0 model_sampler_odd
+xl22  src22  p22  y22  d22  clk_s q22  vdd 0 model_sampler_odd
+xl23  src23  p23  y23  d23  clk_s q23  vdd 0 model_sampler_odd
 
-.tran 10p {tstop} 0 20p
+.tran 10p {tstop} 0 50p
 
 * ------------------------------------------------------------------------------
 * Aperture of every sampler
 * ------------------------------------------------------------------------------
 
-* A first run with every data edge at the clock's source time gives each
-* lane's path from its source to its tap, and the spine's clock crossing.
-* Each lane's source time is then bisected on its own sampler's decision, all
-* lanes in the same runs, over a window around an aperture of -50 ps. A lane
-* whose threshold lies outside the window ends pinned to its edge and is
-* rejected by the model bench. The aperture offset is the lane's tap crossing
-* at its threshold less the spine's clock crossing.
 .control
 set num_threads=1
-save d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 clk_s
-let half = 0.5 * supply
-
-* Lane results are kept in the constants plot, which outlives each run.
-setplot const
-let clock = 0
-let path = vector(lanes) * 0
-let low = vector(lanes) * 0
-let high = vector(lanes) * 0
-let first_low = vector(lanes) * 0
-let first_high = vector(lanes) * 0
-setplot
-run
-
-let t_clock = 0
-meas tran t_clock when v(clk_s)=$&half rise=1
-let const.clock = t_clock
-let k = 0
-while k < lanes
-  let t_data = 0
-  if k lt 12
-    meas tran t_data when v(d$&k)=$&half rise=1 > /dev/null
-  else
-    meas tran t_data when v(d$&k)=$&half fall=1 > /dev/null
-  end
-  let const.path[k] = t_data - tclk
-  let const.low[k] = t_clock - 50e-12 - const.path[k] - 128e-12
-  let const.high[k] = const.low[k] + 256e-12
-  let const.first_low[k] = const.low[k]
-  let const.first_high[k] = const.high[k]
-  let k = k + 1
-end
-
-repeat 9
-  let k = 0
-  while k < lanes
-    let middle = 0.5 * (const.low[k] + const.high[k])
-    alterparam tdat$&k = $&middle
-    let k = k + 1
-  end
-  reset
-  run
-  let k = 0
-  while k < lanes
-    let level = v(q$&k)
-    let final = level[length(level) - 1]
-    let middle = 0.5 * (const.low[k] + const.high[k])
-    if k lt 12
-      let took = final gt half
-    else
-      let took = final lt half
-    end
-    if took
-      let const.low[k] = middle
-    else
-      let const.high[k] = middle
-    end
-    let k = k + 1
-  end
-end
-
-let k = 0
-while k < lanes
-  let threshold = 0.5 * (const.low[k] + const.high[k])
-  let aperture = (threshold + const.path[k] - const.clock) * 1e12
-  let rising = k lt 12
-  let pinned = (const.low[k] eq const.first_low[k]) or (const.high[k] eq const.first_high[k])
-  echo lane $&k rising $&rising aperture $&aperture pinned $&pinned
-  let k = k + 1
-end
+set classes = ( even even even even even even odd odd odd odd odd odd even even even even even even odd odd odd odd odd odd )
+set rising  = ( 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 )
+save p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 clk_s
+.include $ROOT/benches/model/bisect.control
 .endc
