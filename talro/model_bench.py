@@ -7,13 +7,18 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .constants import DESIGN, STAGES
+from .constants import DESIGN, PHASES, STAGES
 from .decoder import decode_stamp
-from .model_figures import (ModelError, bin_error_pct, code_counts, code_dnl,
-                            read_sweep, sweep_figures)
+from .model_figures import (BIN_CLASSES, CLASSES, DIRECTIONS, MEANS, ModelError,
+                            bin_error_pct, class_error, code_counts, code_dnl,
+                            crossing_bins, q_lsb, read_sweep, sweep_figures,
+                            timing_split)
 
 ROOT    = Path(__file__).resolve().parents[1]
 DECKS   = ROOT / "benches" / "model"
@@ -21,15 +26,27 @@ RING    = ROOT / "benches" / "ring.sp"
 MODEL   = ROOT / "build" / "model" / "talro_model_tb"
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 
-RINGS       = 200
-STEPS       = 16384
-SPAN_PS     = 12500.0
+# 200 rings of 65,536 hits over 12.5 ns: the hit delay steps by 0.19 ps, under
+# 0.01 LSB at fast. The sweep is shared among SHARES model processes, and at
+# most WORKERS block runs go at once, one thread each (MODEL_WORKERS may ask
+# for fewer).
+RINGS   = 200
+STEPS   = 65536
+SPAN_PS = 12500.0
+SHARES  = 4
+WORKERS = min(4, int(os.environ.get("MODEL_WORKERS") or 4))
+
+# Sampler runs with mismatch: each copy of the deck has its own seed and 24
+# lanes, 6 on an even and 6 on an odd tap for each direction.
+SAMPLER_RUNS  = 4
+SAMPLER_LANES = 24
 
 # Delays and apertures outside these bounds mean a failed measure or a stuck
-# node, not a slow corner.
+# node, not a slow corner. A threshold's bisection must end within 0.1 ps.
 DELAY_RANGE_PS    = (1.0, 500.0)
 APERTURE_RANGE_PS = (-500.0, 500.0)
 RIPPLE_RANGE_PS   = (1.0, 3000.0)
+WINDOW_PS         = 0.1
 
 
 # ------------------------------------------------------------------------------
@@ -69,6 +86,14 @@ def _sigma(values):
     return math.sqrt(sum((value - centre) ** 2 for value in values) / (len(values) - 1))
 
 
+def pooled_sigma(groups):
+    """Sigma of several groups, each about its own mean."""
+    if any(len(group) < 2 for group in groups):
+        raise ModelError("each group of a pooled sigma needs two values at least")
+    squares = sum(sum((value - _mean(group)) ** 2 for value in group) for group in groups)
+    return math.sqrt(squares / (sum(len(group) for group in groups) - len(groups)))
+
+
 @dataclass(frozen=True)
 class Spread:
     mean:  float
@@ -104,36 +129,86 @@ def parse_stage(text, units=16, source="stage run"):
             raise ModelError(f"{source}: expected units 0 to {units - 1}, got {sorted(values[name])}")
         even = [values[name][unit] for unit in range(units // 2)]
         odd = [values[name][unit] for unit in range(units // 2, units)]
-        if len(even) < 2 or len(odd) < 2:
-            raise ModelError(f"{source}: each parity needs two units at least")
-        squares = sum((value - _mean(even)) ** 2 for value in even)
-        squares += sum((value - _mean(odd)) ** 2 for value in odd)
         result[f"{name}_even"] = _mean(even)
         result[f"{name}_odd"] = _mean(odd)
-        result[f"{name}_sigma"] = math.sqrt(squares / (units - 2))
+        result[f"{name}_sigma"] = pooled_sigma([even, odd])
     return result
 
 
-def parse_samplers(text, lanes=24, source="sampler run"):
-    """Aperture offsets of the lanes with rising and with falling data."""
-    rising, falling, seen = [], [], set()
+@dataclass(frozen=True)
+class Lane:
+    index:    int
+    name:     str      # class: even, odd or wrap
+    rising:   bool     # the tap rises
+    stage:    float
+    tap:      float
+    aperture: float
+
+
+_LANE_WORDS = ("class", "rising", "stage", "tap", "aperture", "window", "pinned", "unsettled")
+
+
+def parse_lanes(text, lanes, source="lane run"):
+    """Lanes 0 to lanes - 1 of a lane run, each bisected within 0.1 ps."""
+    found = {}
     for words in _lines(text, "lane", source):
         where = f"{source}: lane line {' '.join(words)!r}"
-        if len(words) != 8 or (words[2], words[4], words[6]) != ("rising", "aperture", "pinned"):
-            raise ModelError(f"{where}: expected lane K rising R aperture A pinned P")
-        lane = int(_number(words[1], where))
-        if lane in seen:
-            raise ModelError(f"{where}: lane {lane} given twice")
-        seen.add(lane)
-        if _number(words[7], where) != 0:
+        if len(words) != 2 + 2 * len(_LANE_WORDS) or tuple(words[2::2]) != _LANE_WORDS:
+            raise ModelError(f"{where}: expected lane K and {', '.join(_LANE_WORDS)}")
+        index = int(_number(words[1], where))
+        if index in found:
+            raise ModelError(f"{where}: lane {index} given twice")
+        name = words[3]
+        if name not in CLASSES:
+            raise ModelError(f"{where}: class {name!r} is none of {', '.join(CLASSES)}")
+        rising = words[5]
+        if rising not in ("0", "1"):
+            raise ModelError(f"{where}: rising must be 0 or 1")
+        if _number(words[15], where) != 0:
             raise ModelError(f"{where}: the threshold lies outside the bisection window")
-        aperture = _check(_number(words[5], where), APERTURE_RANGE_PS, where)
-        (rising if _number(words[3], where) else falling).append(aperture)
-    if seen != set(range(lanes)):
-        raise ModelError(f"{source}: expected lanes 0 to {lanes - 1}")
-    if len(rising) < 2 or len(falling) < 2:
-        raise ModelError(f"{source}: both data directions need two lanes at least")
-    return {"aperture_rise": Spread.of(rising), "aperture_fall": Spread.of(falling)}
+        if _number(words[17], where) != 0:
+            raise ModelError(f"{where}: the sampler had not settled at the end of a run")
+        window = _number(words[13], where)
+        if not 0 < window <= WINDOW_PS:
+            raise ModelError(f"{where}: bisection window {window:g} ps, expected within {WINDOW_PS} ps")
+        found[index] = Lane(index, name, rising == "1",
+                            _check(_number(words[7], where), DELAY_RANGE_PS, f"{where}, stage"),
+                            _check(_number(words[9], where), DELAY_RANGE_PS, f"{where}, tap"),
+                            _check(_number(words[11], where), APERTURE_RANGE_PS, f"{where}, aperture"))
+    if sorted(found) != list(range(lanes)):
+        raise ModelError(f"{source}: expected lanes 0 to {lanes - 1}, got {sorted(found)}")
+    return [found[index] for index in range(lanes)]
+
+
+def lane_means(lanes):
+    """Class means of the nominal lanes, one lane per class and tap direction.
+
+    A rising tap follows a falling node, so a lane with a rising tap gives the
+    class's falling stage delay and its rising tap delay and aperture.
+    """
+    means = {}
+    for lane in lanes:
+        tap = "rise" if lane.rising else "fall"
+        node = "fall" if lane.rising else "rise"
+        if f"tap_{tap}_{lane.name}" in means:
+            raise ModelError(f"two lanes of class {lane.name} with a {tap} tap")
+        means[f"stage_{node}_{lane.name}"] = lane.stage
+        means[f"tap_{tap}_{lane.name}"] = lane.tap
+        means[f"aperture_{tap}_{lane.name}"] = lane.aperture
+    missing = [name for name in MEANS if name not in means]
+    if missing:
+        raise ModelError(f"the lanes give no {', '.join(missing)}")
+    return {name: means[name] for name in MEANS}
+
+
+def aperture_sigmas(lanes):
+    """Aperture sigma of each tap direction, pooled about the parity means."""
+    sigmas = {}
+    for direction, rising in (("rise", True), ("fall", False)):
+        groups = [[lane.aperture for lane in lanes if lane.rising == rising and lane.name == name]
+                  for name in ("even", "odd")]
+        sigmas[f"aperture_{direction}_sigma"] = pooled_sigma(groups)
+    return sigmas
 
 
 def parse_counter(text, bits=5, source="counter run"):
@@ -160,13 +235,23 @@ def parse_ring(text, source="ring run"):
     return _check(_number(found[0], source), DELAY_RANGE_PS, source)
 
 
+def parse_bins(text, source="bins.txt"):
+    """The ring run's 62 bins in ps, from its line 'bins B0 B1 ... B61'."""
+    words = text.split()
+    if not words or words[0] != "bins" or len(words) != PHASES + 1:
+        raise ModelError(f"{source}: expected 'bins' and {PHASES} values")
+    return [_check(_number(word, source), DELAY_RANGE_PS, source) for word in words[1:]]
+
+
 # ------------------------------------------------------------------------------
-# One stage of the drawn ring
+# Stages of the drawn ring
 # ------------------------------------------------------------------------------
 
-# An even and an odd stage in the middle of a row, away from the wrap and the
-# row ends. The drawn ring holds bank T's dummy on the odd tap.
-STAGES_CUT = (14, 15)
+# The lanes take an even (14), an odd (15) and the wrap stage (0), each with
+# two neighbours on either side. The stop timing's first gate is tap 29's
+# load gate.
+CUT_STAGES = (12, 13, 14, 15, 16, 17, 29, 30, 0, 1, 2)
+TAP_LOADS  = {29: "stop_n"}
 
 _CAP = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -198,11 +283,20 @@ def extracted_stage(netlist_text, stage, source="netlist"):
 
     It holds every device whose drain or source is the stage's node, its
     stack node, its tap or the tap's load gates, with the capacitors on those
-    nets. A capacitor to a net outside the stage goes to ground.
+    nets. A capacitor to a net outside the stage goes to ground, and one to
+    the next stage's node is left to that stage's cut. Stage 0 has the ring's
+    gate as its port g (a y t g vdd vss).
     """
+    if not 0 <= stage < STAGES:
+        raise ModelError(f"stage {stage} outside 0 to {STAGES - 1}")
     own = {f"n{stage}": "y", f"xs{stage}_m": "m", f"t{stage}": "t",
            f"l{stage}": "l", f"d{stage}": "d"}
-    ports = dict(own, **{f"n{stage - 1}": "a", "vdd": "vdd", "vss": "vss"})
+    if stage in TAP_LOADS:
+        own[TAP_LOADS[stage]] = "l"
+    ports = dict(own, **{f"n{(stage - 1) % STAGES}": "a", "vdd": "vdd", "vss": "vss"})
+    if stage == 0:
+        ports["gate"] = "g"
+    following = f"n{(stage + 1) % STAGES}"
     devices, capacitors = [], []
     for line in ring_lines(netlist_text, source):
         words = line.split()
@@ -223,7 +317,7 @@ def extracted_stage(netlist_text, stage, source="netlist"):
             first, second, value = match.groups()
             if first not in own and second not in own:
                 continue
-            if f"n{stage + 1}" in (first, second):
+            if following in (first, second):
                 continue
             capacitors.append(f"{words[0]} {ports.get(first, 'vss')} {ports.get(second, 'vss')} {value}")
     kinds = sorted(line.split()[5] for line in devices)
@@ -232,8 +326,54 @@ def extracted_stage(netlist_text, stage, source="netlist"):
     if not capacitors:
         raise ModelError(f"{source}: stage {stage} has no wiring capacitance; is the ring extracted?")
     name = f"model_stage{stage}"
-    return "\n".join([f"* stage {stage} of the extracted ring", f".subckt {name} a y t vdd vss",
+    pins = "a y t g vdd vss" if stage == 0 else "a y t vdd vss"
+    return "\n".join([f"* stage {stage} of the extracted ring", f".subckt {name} {pins}",
                       *devices, *capacitors, f".ends {name}", ""])
+
+
+# ------------------------------------------------------------------------------
+# Corner headers
+# ------------------------------------------------------------------------------
+
+_LIB = re.compile(r"^(\s*\.lib\s+\S+\s+)(\S+)(\s*)$", re.IGNORECASE)
+_SEED = re.compile(r"^(\s*\.option\b.*?\bseed\s*=\s*)(\d+)", re.IGNORECASE | re.MULTILINE)
+
+
+def nominal_header(text, source="header"):
+    """The corner's header with the kit's plain sections for its _mismatch ones.
+
+    The MOS section must be there, with or without mismatch.
+    """
+    lines, mos = [], 0
+    for line in text.splitlines():
+        match = _LIB.match(line)
+        if match:
+            section = match.group(2)
+            if section.lower().endswith("_mismatch"):
+                section = section[:-len("_mismatch")]
+            if re.fullmatch(r"mos_\w+", section, re.IGNORECASE) and "cornermoslv" in line.lower():
+                mos += 1
+            line = match.group(1) + section + match.group(3)
+        lines.append(line)
+    if mos != 1:
+        raise ModelError(f"{source}: expected one .lib line of the kit's lv MOS corners, found {mos}")
+    result = "\n".join(lines) + "\n"
+    if "_mismatch" in result.lower():
+        raise ModelError(f"{source}: a _mismatch section is left outside a .lib line")
+    return result
+
+
+def header_seed(text, source="header"):
+    found = _SEED.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"{source}: expected one .option line with seed=N, found {len(found)}")
+    return int(found[0][1])
+
+
+def with_seed(text, seed, source="header"):
+    """The header with its mismatch seed replaced."""
+    header_seed(text, source)
+    return _SEED.sub(lambda match: f"{match.group(1)}{seed}", text)
 
 
 # ------------------------------------------------------------------------------
@@ -248,57 +388,119 @@ def kit_cells():
     return path
 
 
-def compose(deck, header, netlist, stage, params):
-    """A block deck behind the corner's header and the configured cells.
+def compose(deck, header, netlist, stages, params, words=None):
+    """A block deck behind a corner header and the configured cells.
 
     The configured netlist comes first, so its cells (the extracted ring
     among them) win over the schematic copies that the circuit files repeat.
+    $ROOT and each $WORD of words are replaced in the deck.
     """
     lines = deck.read_text().splitlines()
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    for word, value in (words or {}).items():
+        if f"${word}" not in body:
+            raise ModelError(f"{deck}: no ${word} to replace")
+        body = body.replace(f"${word}", value)
     includes = [f".include {header}", f".include {netlist}", f".include {kit_cells()}",
-                f".include {ROOT / 'circuits' / 'ring.spice'}", f".include {stage}"]
+                f".include {ROOT / 'circuits' / 'ring.spice'}", f".include {stages}"]
     includes += [f".param {name} = {value}" for name, value in params.items()]
     return "\n".join([lines[0]] + includes + [body, ".end", ""])
 
 
-def simulate(name, text, folder):
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run([NGSPICE, "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ModelError(f"{name} run failed with exit code {result.returncode}, see {log}")
-    for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted"):
-        if marker in output:
-            raise ModelError(f"{name} run: '{marker}' in {log}")
+@dataclass(frozen=True)
+class Run:
+    name:   str
+    output: str
+    cpu_s:  float
+    wall_s: float
+
+
+class Runner:
+    """Runs commands, each in its own folder, and stops them all on a failure."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = {}
+        self.stopped = False
+        self.runs = []
+
+    def execute(self, name, command, folder, log):
+        folder.mkdir(parents=True, exist_ok=True)
+        start = time.monotonic()
+        with open(folder / log, "w") as handle:
+            with self.lock:
+                if self.stopped:
+                    raise ModelError(f"{name}: not started, an earlier run failed")
+                process = subprocess.Popen(command, cwd=folder, stdout=handle,
+                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                self.running[process.pid] = process
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            with self.lock:
+                del self.running[process.pid]
+        run = Run(name, (folder / log).read_text(errors="replace"),
+                  usage.ru_utime + usage.ru_stime, time.monotonic() - start)
+        with self.lock:
+            self.runs.append(run)
+        if process.returncode != 0:
+            raise ModelError(f"{name} run failed with exit code {process.returncode}, see {folder / log}")
+        return run
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for pid in list(self.running):
+                try:
+                    os.kill(pid, 15)
+                except ProcessLookupError:
+                    pass
+
+
+# Lines of an ngspice log that void its run
+_FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                     r"interrupted due to error|Timestep too small|no such command|"
+                     r"is not a valid .* line, ignored|^\s*Undefined parameter|"
+                     r"Unable to open input file|^\s*Too (few|many) parameters for subcircuit",
+                     re.MULTILINE)
+
+
+def simulate(runner, name, text, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    output = runner.execute(name, [NGSPICE, "-b", f"{name}.sp"], folder, f"{name}.log").output
+    failed = _FAILED.search(output)
+    if failed:
+        line = output[output.rfind("\n", 0, failed.start()) + 1:].split("\n", 1)[0]
+        raise ModelError(f"{name} run: {line.strip()!r} in {folder / (name + '.log')}")
     return output
 
 
-def model_arguments(stage, samplers, ripple):
-    arguments = dict(stage)
-    for name, spread in samplers.items():
-        arguments[name] = spread.mean
-        arguments[f"{name}_sigma"] = spread.sigma
+def model_arguments(means, sigmas, ripple):
+    arguments = dict(means)
+    arguments.update(sigmas)
     for index, value in enumerate(ripple):
         arguments[f"ripple{index}"] = value
     return [f"+{name}={value:.6f}" for name, value in arguments.items()]
 
 
-def run_model(arguments, seed, folder, rings=RINGS, steps=STEPS):
+def run_model(runner, name, arguments, seed, folder, first=0, rings=RINGS, steps=STEPS):
+    """Rings first to first + rings - 1 of the seeded set, swept by the model."""
     if not MODEL.is_file():
         raise ModelError(f"model binary {MODEL} missing; run make model")
-    out = folder / "model.stamps"
-    command = [str(MODEL), *arguments, f"+rings={rings}", f"+steps={steps}", f"+span={SPAN_PS}",
-               f"+seed={seed}", f"+out={out}"]
-    with open(folder / "model.log", "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise ModelError(f"model run failed with exit code {result.returncode}")
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"{name}.stamps"
+    command = [str(MODEL), *arguments, f"+first={first}", f"+rings={rings}", f"+steps={steps}",
+               f"+span={SPAN_PS}", f"+seed={seed}", f"+out={out}"]
+    runner.execute(name, command, folder, f"{name}.log")
     return out.read_text()
+
+
+def shares(rings, count):
+    """First ring and ring count of each of count model processes."""
+    if not 0 < count <= rings:
+        raise ModelError(f"cannot share {rings} rings among {count} processes")
+    bounds = [rings * index // count for index in range(count + 1)]
+    return [(low, high - low) for low, high in zip(bounds, bounds[1:])]
 
 
 # ------------------------------------------------------------------------------
@@ -306,7 +508,8 @@ def run_model(arguments, seed, folder, rings=RINGS, steps=STEPS):
 # ------------------------------------------------------------------------------
 
 def write_curves(folder, records, worst_ring, span_ps=SPAN_PS, steps=STEPS):
-    """The worst ring's DNL per code, and ring 0's decoded TOA along the sweep.
+    """The worst ring's DNL per code, and the first ring's decoded TOA along
+    the sweep.
 
     Clock edge n of a hit's frame lies n - 1/2 periods after the frame's start.
     """
@@ -317,7 +520,7 @@ def write_curves(folder, records, worst_ring, span_ps=SPAN_PS, steps=STEPS):
             handle.write(f"{edge},{code},{value:.5f}\n")
     with open(folder / "model_toa.csv", "w") as handle:
         handle.write("delay_ps,true_toa_ps,decoded_toa_ps,bin_ps\n")
-        for record in records[0]:
+        for record in records[min(records)]:
             result = decode_stamp(record.stamp)
             if not result.hit_ok:
                 continue
@@ -334,51 +537,148 @@ def _environment(name):
     return value
 
 
+@dataclass(frozen=True)
+class Results:
+    means:      dict
+    split:      dict
+    sigmas:     dict
+    ripple:     list
+    ring_bin:   float
+    sweep:      object
+    nominal:    object
+    classes:    dict
+    class_pct:  float
+    model_bin:  float
+
+
+def bench(runner, header, netlist, folder):
+    header_text = header.read_text()
+    seed = header_seed(header_text, str(header))
+    plain = folder / "header_nominal.spice"
+    plain.write_text(nominal_header(header_text, str(header)))
+
+    cut = folder / "model_stage.spice"
+    netlist_text = netlist.read_text()
+    cut.write_text("\n".join(extracted_stage(netlist_text, stage, str(netlist))
+                             for stage in CUT_STAGES))
+
+    def block(name, deck, corner_header, params=None, words=None):
+        text = compose(deck, corner_header, netlist, cut, params or {}, words)
+        return simulate(runner, name, text, folder / name)
+
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        # longest first; the counter waits for the stage run's period
+        lanes = {"wrap": pool.submit(block, "lanes_wrap", DECKS / "lanes.sp", plain,
+                                     words={"CLASS": "wrap"})}
+        stage = pool.submit(block, "stage", DECKS / "stage.sp", header)
+        ring = pool.submit(block, "ring", RING, plain)
+        samplers = []
+        for index in range(SAMPLER_RUNS):
+            seeded = folder / f"header_samplers{index}.spice"
+            seeded.write_text(with_seed(header_text, seed * 100 + index, str(header)))
+            samplers.append(pool.submit(block, f"samplers{index}", DECKS / "samplers.sp", seeded))
+        for name in ("even", "odd"):
+            lanes[name] = pool.submit(block, f"lanes_{name}", DECKS / "lanes.sp", plain,
+                                      words={"CLASS": name})
+
+        units = parse_stage(stage.result())
+        period = STAGES / 2 * sum(units[f"stage_{direction}_{parity}"]
+                                  for direction in DIRECTIONS for parity in ("even", "odd"))
+        counter = pool.submit(block, "counter", DECKS / "counter.sp", header,
+                              {"tring": f"{period:.3f}p"})
+
+        lane_list = []
+        for name, run in lanes.items():
+            found = parse_lanes(run.result(), 2, f"lanes_{name} run")
+            if any(lane.name != name for lane in found):
+                raise ModelError(f"lanes_{name} run: a lane of another class")
+            lane_list += found
+        means = lane_means(lane_list)
+        sigmas = {name: value for name, value in units.items() if name.endswith("_sigma")}
+        sampler_lanes = []
+        for index, run in enumerate(samplers):
+            sampler_lanes += parse_lanes(run.result(), SAMPLER_LANES, f"samplers{index} run")
+        sigmas.update(aperture_sigmas(sampler_lanes))
+        ripple = parse_counter(counter.result())
+        ring_text = ring.result()
+
+        arguments = model_arguments(means, sigmas, ripple)
+        sweeps = [pool.submit(run_model, runner, f"model{index}", arguments, seed,
+                              folder / f"model{index}", first, count)
+                  for index, (first, count) in enumerate(shares(RINGS, SHARES))]
+        nominal_run = pool.submit(run_model, runner, "nominal", model_arguments(means, {}, ripple),
+                                  seed, folder / "nominal", 0, 1)
+        sweep = read_sweep("".join(run.result() for run in sweeps), "model sweep")
+        nominal = read_sweep(nominal_run.result(), "nominal sweep")
+    except BaseException:
+        runner.stop()
+        raise
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    ring_bin = parse_ring(ring_text)
+    bins_text = (folder / "ring" / "bins.txt").read_text()
+    ring_bins = parse_bins(bins_text, str(folder / "ring" / "bins.txt"))
+    (folder / "bins.txt").write_text(bins_text)
+
+    if sorted(sweep.periods) != list(range(RINGS)):
+        raise ModelError(f"the model swept rings {sorted(sweep.periods)[:3]}..., expected 0 to {RINGS - 1}")
+    if sorted(sweep.crossings) != list(range(RINGS)):
+        raise ModelError("a ring of the model sweep has no tap crossings")
+    figures = sweep_figures(sweep.periods, sweep.records)
+    nominal_figures = sweep_figures(nominal.periods, nominal.records)
+    class_pct, classes = class_error([crossing_bins(sweep.crossings[ring]) for ring in range(RINGS)],
+                                     ring_bins)
+    write_curves(folder, sweep.records, figures.worst_ring)
+    return Results(means, timing_split(means), sigmas, ripple, ring_bin, figures, nominal_figures,
+                   classes, class_pct, figures.mean_bin_ps)
+
+
+def report(results):
+    for name, value in results.means.items():
+        print(f"{name}_ps = {value:.4f}")
+    for name, value in results.split.items():
+        print(f"{name} = {value:.4f}")
+    for name, value in results.sigmas.items():
+        print(f"{name}_ps = {value:.4f}")
+    for index, value in enumerate(results.ripple):
+        chain = "ab"[index // 5]
+        print(f"ripple_{chain}{index % 5}_ps = {value:.2f}")
+    for name in BIN_CLASSES:
+        model, ring = results.classes[name]
+        print(f"class_{name}_model_ps = {model:.4f}")
+        print(f"class_{name}_ring_ps = {ring:.4f}")
+    figures = results.sweep
+    print(f"ring_bin_ps = {results.ring_bin:.4f}")
+    print(f"model_bin_ps = {figures.mean_bin_ps:.4f}")
+    print(f"q_lsb = {q_lsb(SPAN_PS, STEPS, figures.mean_bin_ps):.5f}")
+    print(f"worst_ring = {figures.worst_ring}")
+    print(f"bad_hits = {figures.bad_hits}")
+    print(f"dnl_lsb = {figures.dnl_lsb:.4f}")
+    print(f"dnl_nominal_lsb = {results.nominal.dnl_lsb:.4f}")
+    print(f"code_reversals = {figures.code_reversals}")
+    print(f"bin_error_pct = {bin_error_pct(figures.mean_bin_ps, results.ring_bin):.3f}")
+    print(f"class_error_pct = {results.class_pct:.3f}")
+
+
 def main():
+    start = time.monotonic()
+    runner = Runner()
     try:
         header = Path(_environment("SIGNOFF_HEADER"))
         netlist = Path(_environment("SIGNOFF_NETLIST"))
         folder = Path(_environment("SIGNOFF_DIR"))
-        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-
-        cut = folder / "model_stage.spice"
-        cut.write_text("\n".join(extracted_stage(netlist.read_text(), stage, str(netlist))
-                                 for stage in STAGES_CUT))
-
-        def run(name, deck, params=None):
-            return simulate(name, compose(deck, header, netlist, cut, params or {}), folder)
-
-        stage = parse_stage(run("stage", DECKS / "stage.sp"))
-        samplers = parse_samplers(run("samplers", DECKS / "samplers.sp"))
-        period = STAGES / 2 * sum(stage[f"stage_{edge}_{parity}"]
-                                  for edge in ("rise", "fall") for parity in ("even", "odd"))
-        ripple = parse_counter(run("counter", DECKS / "counter.sp", {"tring": f"{period:.3f}p"}))
-        ring_bin = parse_ring(run("ring", RING))
-
-        periods, records = read_sweep(run_model(model_arguments(stage, samplers, ripple), seed, folder))
-        if len(records) != RINGS:
-            raise ModelError(f"the model swept {len(records)} rings, expected {RINGS}")
-        figures = sweep_figures(periods, records)
-        write_curves(folder, records, figures.worst_ring)
+        results = bench(runner, header, netlist, folder)
     except (ModelError, OSError, ValueError) as error:
+        runner.stop()
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    for name, value in stage.items():
-        print(f"{name}_ps = {value:.4f}")
-    for name, spread in samplers.items():
-        print(f"{name}_ps = {spread.mean:.4f}")
-        print(f"{name}_sigma_ps = {spread.sigma:.4f}")
-    for index, value in enumerate(ripple):
-        chain = "ab"[index // 5]
-        print(f"ripple_{chain}{index % 5}_ps = {value:.2f}")
-    print(f"ring_bin_ps = {ring_bin:.4f}")
-    print(f"model_bin_ps = {figures.mean_bin_ps:.4f}")
-    print(f"worst_ring = {figures.worst_ring}")
-    print(f"bad_hits = {figures.bad_hits}")
-    print(f"dnl_lsb = {figures.dnl_lsb:.4f}")
-    print(f"code_reversals = {figures.code_reversals}")
-    print(f"bin_error_pct = {bin_error_pct(figures.mean_bin_ps, ring_bin):.3f}")
+    report(results)
+    for run in runner.runs:
+        print(f"run {run.name}: cpu {run.cpu_s:.1f} s, wall {run.wall_s:.1f} s")
+    print(f"bench: cpu {sum(run.cpu_s for run in runner.runs):.1f} s in its runs, "
+          f"wall {time.monotonic() - start:.1f} s")
     return 0
 
 
