@@ -85,3 +85,29 @@ class SyntheticRing:
                      cal_taps=self.taps(cal_ps), cal_count=self.count(cal_ps),
                      tot_taps=self.tot_taps(tot_ps), tot_count=self.count(tot_ps),
                      valid=valid, tot_valid=tot_valid)
+
+
+# ------------------------------------------------------------------------------
+# Tap crossings
+# ------------------------------------------------------------------------------
+
+
+def ring_crossings(stage_ps, tap_ps, first=STAGES, last=3 * STAGES):
+    """Tap crossing times of transitions first to last of a ring without
+    mismatch, counted from transition 0.
+
+    stage_ps(stage, rises) and tap_ps(tap, rises) give the delay of a stage
+    or tap whose output rises or falls. Stopped, node i rests at 1 - i % 2,
+    and transition j toggles node j % 31; its tap moves the other way.
+    """
+    nodes = [1 - index % 2 for index in range(STAGES)]
+    time_ps = 0.0
+    crossings = []
+    for transition in range(last + 1):
+        node = transition % STAGES
+        nodes[node] ^= 1
+        if transition > 0:
+            time_ps += stage_ps(node, nodes[node] == 1)
+        if transition >= first:
+            crossings.append(time_ps + tap_ps(node, nodes[node] == 0))
+    return crossings
