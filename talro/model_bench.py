@@ -548,10 +548,15 @@ class Results:
     nominal:    object
     classes:    dict
     class_pct:  float
-    model_bin:  float
 
 
 def bench(runner, header, netlist, folder):
+    """Every block run in its own subfolder of folder, then the model sweep.
+
+    The lanes and the ring run take the header without mismatch, the stage,
+    counter and sampler runs the sample's header, each sampler run with a
+    seed of its own.
+    """
     header_text = header.read_text()
     seed = header_seed(header_text, str(header))
     plain = folder / "header_nominal.spice"
@@ -632,7 +637,7 @@ def bench(runner, header, netlist, folder):
                                      ring_bins)
     write_curves(folder, sweep.records, figures.worst_ring)
     return Results(means, timing_split(means), sigmas, ripple, ring_bin, figures, nominal_figures,
-                   classes, class_pct, figures.mean_bin_ps)
+                   classes, class_pct)
 
 
 def report(results):
