@@ -137,19 +137,25 @@ def parse_stage(text, units=16, source="stage run"):
 
 @dataclass(frozen=True)
 class Lane:
-    index:    int
-    name:     str      # class: even, odd or wrap
-    rising:   bool     # the tap rises
-    stage:    float
-    tap:      float
-    aperture: float
+    index:     int
+    name:      str      # class: even, odd or wrap
+    rising:    bool     # the tap rises
+    stage:     float
+    tap:       float
+    aperture:  float
+    unsettled: int = 0  # runs whose sampler had not resolved at their end
 
 
 _LANE_WORDS = ("class", "rising", "stage", "tap", "aperture", "window", "pinned", "unsettled")
 
 
 def parse_lanes(text, lanes, source="lane run"):
-    """Lanes 0 to lanes - 1 of a lane run, each bisected within 0.1 ps."""
+    """Lanes 0 to lanes - 1 of a lane run, each bisected within 0.1 ps.
+
+    A run that leaves a sampler unresolved at its end had its data edge so
+    near the threshold that either decision keeps the threshold within the
+    bisection window, so such runs are counted, not rejected.
+    """
     found = {}
     for words in _lines(text, "lane", source):
         where = f"{source}: lane line {' '.join(words)!r}"
@@ -166,15 +172,16 @@ def parse_lanes(text, lanes, source="lane run"):
             raise ModelError(f"{where}: rising must be 0 or 1")
         if _number(words[15], where) != 0:
             raise ModelError(f"{where}: the threshold lies outside the bisection window")
-        if _number(words[17], where) != 0:
-            raise ModelError(f"{where}: the sampler had not settled at the end of a run")
+        if not words[17].isdigit():
+            raise ModelError(f"{where}: unsettled must be a count of runs")
         window = _number(words[13], where)
         if not 0 < window <= WINDOW_PS:
             raise ModelError(f"{where}: bisection window {window:g} ps, expected within {WINDOW_PS} ps")
         found[index] = Lane(index, name, rising == "1",
                             _check(_number(words[7], where), DELAY_RANGE_PS, f"{where}, stage"),
                             _check(_number(words[9], where), DELAY_RANGE_PS, f"{where}, tap"),
-                            _check(_number(words[11], where), APERTURE_RANGE_PS, f"{where}, aperture"))
+                            _check(_number(words[11], where), APERTURE_RANGE_PS, f"{where}, aperture"),
+                            int(words[17]))
     if sorted(found) != list(range(lanes)):
         raise ModelError(f"{source}: expected lanes 0 to {lanes - 1}, got {sorted(found)}")
     return [found[index] for index in range(lanes)]
@@ -548,6 +555,8 @@ class Results:
     nominal:    object
     classes:    dict
     class_pct:  float
+    class_nominal: float
+    unsettled:  dict
 
 
 def bench(runner, header, netlist, folder):
@@ -601,10 +610,12 @@ def bench(runner, header, netlist, folder):
             lane_list += found
         means = lane_means(lane_list)
         sigmas = {name: value for name, value in units.items() if name.endswith("_sigma")}
+        unsettled = {"lanes": sum(lane.unsettled for lane in lane_list)}
         sampler_lanes = []
         for index, run in enumerate(samplers):
             sampler_lanes += parse_lanes(run.result(), SAMPLER_LANES, f"samplers{index} run")
         sigmas.update(aperture_sigmas(sampler_lanes))
+        unsettled["samplers"] = sum(lane.unsettled for lane in sampler_lanes)
         ripple = parse_counter(counter.result())
         ring_text = ring.result()
 
@@ -635,9 +646,12 @@ def bench(runner, header, netlist, folder):
     nominal_figures = sweep_figures(nominal.periods, nominal.records)
     class_pct, classes = class_error([crossing_bins(sweep.crossings[ring]) for ring in range(RINGS)],
                                      ring_bins)
+    if sorted(nominal.crossings) != [0]:
+        raise ModelError("the nominal sweep has no tap crossings")
+    class_nominal_pct, _ = class_error([crossing_bins(nominal.crossings[0])], ring_bins)
     write_curves(folder, sweep.records, figures.worst_ring)
     return Results(means, timing_split(means), sigmas, ripple, ring_bin, figures, nominal_figures,
-                   classes, class_pct)
+                   classes, class_pct, class_nominal_pct, unsettled)
 
 
 def report(results):
@@ -665,6 +679,7 @@ def report(results):
     print(f"code_reversals = {figures.code_reversals}")
     print(f"bin_error_pct = {bin_error_pct(figures.mean_bin_ps, results.ring_bin):.3f}")
     print(f"class_error_pct = {results.class_pct:.3f}")
+    print(f"class_error_nominal_pct = {results.class_nominal:.3f}")
 
 
 def main():
@@ -680,6 +695,8 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     report(results)
+    print(f"unsettled decisions: {results.unsettled['lanes']} in the lane runs, "
+          f"{results.unsettled['samplers']} in the sampler runs")
     for run in runner.runs:
         print(f"run {run.name}: cpu {run.cpu_s:.1f} s, wall {run.wall_s:.1f} s")
     print(f"bench: cpu {sum(run.cpu_s for run in runner.runs):.1f} s in its runs, "

@@ -374,9 +374,12 @@ class LaneTest(unittest.TestCase):
         with self.assertRaises(ModelError):
             parse_lanes(class_lines("even", **{"pinned 0 unsettled 0": "pinned 1 unsettled 0"}), 2)
 
-    def test_unsettled_lane_fails(self):
-        with self.assertRaises(ModelError):
-            parse_lanes(class_lines("even", **{"unsettled 0": "unsettled 2"}), 2)
+    def test_unsettled_runs_are_counted(self):
+        lanes = parse_lanes(class_lines("even", **{"unsettled 0\n": "unsettled 2\n"}), 2)
+        self.assertEqual([lane.unsettled for lane in lanes], [2, 0])
+        for bad in ("unsettled -1", "unsettled 1.5", "unsettled x"):
+            with self.assertRaises(ModelError):
+                parse_lanes(class_lines("even", **{"unsettled 0\n": bad + "\n"}), 2)
 
     def test_wide_window_fails(self):
         with self.assertRaises(ModelError):
