@@ -1,10 +1,10 @@
-TALRO channel, six hits and a long hit after a supply ramp
+TALRO channel, six hits, a long hit and late falls after a supply ramp
 * ==============================================================================
-* channel.sp  Whole channel: start-up, six hits, a long hit, power
+* channel.sp  Whole channel: start-up, hits, a long hit, late falls, power
 * ==============================================================================
 
-* every hit, up to five clock periods after hit 7
-.param hits = 8
-.param tend = {tc0 + (k0 + 41)*tper + 1n}
+* every hit, up to five clock periods after hit 10
+.param hits = 11
+.param tend = {tc0 + (k0 + 56)*tper + 1n}
 
 .include $ROOT/benches/channel_body.spice

@@ -31,6 +31,16 @@
 .param d6 = 6.050n  w6 = 25.0n
 .param d7 = 3.100n  w7 = 3.0n
 
+* Hits 8 to 10 fall 8.30, 8.30 and 8.21 ns after bank A's edge, around bank
+* B's done, so that only the TOT latch keeps the ring running for bank T. A
+* ring stopped before bank T's clock freezes at one phase and decodes a TOT
+* up to a ring period short. Each width puts that phase just after a stop
+* taken from the TOT latch itself at one corner (typical, slow, fast in
+* turn), which decodes 389 to 646 ps short (late-fall probe, extracted ring).
+.param d8 = 4.270n  w8 = 10.28n
+.param d9 = 4.710n  w9 = 9.84n
+.param d10 = 4.700n w10 = 9.76n
+
 .param h0 = {tc0 + 50p + (k0 + 0)*tper + d0}
 .param h1 = {tc0 + 50p + (k0 + 5)*tper + d1}
 .param h2 = {tc0 + 50p + (k0 + 10)*tper + d2}
@@ -39,6 +49,9 @@
 .param h5 = {tc0 + 50p + (k0 + 25)*tper + d5}
 .param h6 = {tc0 + 50p + (k0 + 30)*tper + d6}
 .param h7 = {tc0 + 50p + (k0 + 36)*tper + d7}
+.param h8 = {tc0 + 50p + (k0 + 41)*tper + d8}
+.param h9 = {tc0 + 50p + (k0 + 46)*tper + d9}
+.param h10 = {tc0 + 50p + (k0 + 51)*tper + d10}
 
 * ------------------------------------------------------------------------------
 * Supply and sources
@@ -58,7 +71,10 @@ vhit hit_src 0 pwl(0 0
 + {h4-50p} 0 {h4+50p} {vdd} {h4+w4-50p} {vdd} {h4+w4+50p} 0
 + {h5-50p} 0 {h5+50p} {vdd} {h5+w5-50p} {vdd} {h5+w5+50p} 0
 + {h6-50p} 0 {h6+50p} {vdd} {h6+w6-50p} {vdd} {h6+w6+50p} 0
-+ {h7-50p} 0 {h7+50p} {vdd} {h7+w7-50p} {vdd} {h7+w7+50p} 0)
++ {h7-50p} 0 {h7+50p} {vdd} {h7+w7-50p} {vdd} {h7+w7+50p} 0
++ {h8-50p} 0 {h8+50p} {vdd} {h8+w8-50p} {vdd} {h8+w8+50p} 0
++ {h9-50p} 0 {h9+50p} {vdd} {h9+w9-50p} {vdd} {h9+w9+50p} 0
++ {h10-50p} 0 {h10+50p} {vdd} {h10+w10-50p} {vdd} {h10+w10+50p} 0)
 rhit hit_src hit 100
 chit hit 0 20f
 vtest test_src 0 0

@@ -137,24 +137,38 @@ xgate1 start_t start_d vdd vdd vss sg13g2_and2_1
 xgate2 start_g start_t vdd vdd vss sg13g2_lgcp_1
 xwire  start_g vdd vss receiver_wire
 xbuf   start_g start_b vdd vss receiver_buffer
-xstop  stop_n  b_done  tot vdd vss sg13g2_nand2_1
 xen    en      start_b stop_n ring_run vdd vss sg13g2_a21o_1
 
 * TOT latch, set by the first fall of the hit after a start and held until
-* the token's re-arm stage clears, so that the pixel reads it with the stamps.
+* the token's re-arm stage clears, so that tot_valid holds with the stamps.
 * Its gates are the start latch's, so that tot enters its copy of D with the
 * edge that start has.
 xtset  tset_n start_n hit_n vdd vss sg13g2_nand2b_1
 xtot   tset_n thold_n tot    vdd vss receiver_nand
 xthold tot    tot_rb  thold_n vdd vss receiver_nand
 xtrb   tot_rb start_n rearm_b vdd vss sg13g2_nand2_1
-xtval  tot_valid tot vdd vss sg13g2_buf_2
 
 * TOT bank clock through the same replicas as a bank clock
 xtdel  tot    tot_d  vdd vss receiver_delay
 xtgate tot_t  tot_d  vdd vdd vss sg13g2_and2_1
 xtpath tot_t  tot_r  vdd vss receiver_path
 xtgat2 tot_clk tot_r vdd vdd vss sg13g2_lgcp_1
+
+* Ring stop and tot_valid, once banks B and T have both sampled. tot_done
+* follows tot_clk by a copy of D, as b_done follows bank B's token stage, so
+* it rises after bank T's clock buffer and samplers at every corner. A hit
+* that falls too late for bank T before the pixel takes the stamps leaves
+* tot_valid low.
+xtdone tot_clk tot_done vdd vss receiver_delay
+xstop  stop_n  b_done tot_done vdd vss sg13g2_nand2_1
+xtval  tot_valid tot_done vdd vss sg13g2_buf_2
+
+* Copies of the stop gate and output buffer keep their load on tot, which
+* sets bank T's clock delay and with it K_T. Without them bank T clocks 53 to
+* 136 ps earlier over the corners (late-fall probe, extracted ring). The gate
+* copy has its other input low, as b_done is when most hits fall.
+xtlds  nc10   vss    tot vdd vss sg13g2_nand2_1
+xtldv  nc11   tot    vdd vss sg13g2_buf_2
 
 * counter clear, released by a start or by test mode
 xclear clear_b start_n test_n vdd vss sg13g2_nand2_1

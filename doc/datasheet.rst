@@ -77,12 +77,16 @@ are clocked by that edge delayed by D. The ring starts after a replica of the
 same path, so the decision is taken early and the sample late. A hit that
 races a clock edge either makes that edge or waits cleanly for the next one.
 Bank A samples at the first edge, bank B at the second, and bank T at the
-hit's first fall while started. valid rises with bank B's clock. The stamps
+hit's first fall while started. valid rises with bank B's clock. The ring
+runs until banks B and T have both sampled, each bank's stop following its
+clock by a copy of D, and tot_valid rises with bank T's stop. The stamps
 hold for two clock periods after bank B's edge, when the pixel's registers
 take them, and the token's fourth stage then re-arms the channel. Hits that
 arrive while the channel is busy are ignored.
 
-The channel's timing is given in the table below.
+The channel's timing is given in the table below. The delay from the hit's
+fall to tot_valid comes from the late-fall probe of design failure 37
+(extracted ring), and the start-up from the channel bench.
 
 ==========================================  ==================================
 Item                                        Value
@@ -93,8 +97,9 @@ bank B edge                                 one period after bank A
 stamps held                                 two clock periods after bank B's edge
 re-arm                                      token's fourth stage, 3 T after bank A
 busy time after a hit                       at most 5 T (31.25 ns)
-TOT range                                   to the re-arm, about 3 to 4 T
-hit still high at re-arm                    tot_valid low, the hit's TOA good
+hit's fall to tot_valid                     1.72 ns typical, 2.70 ns slow, 1.17 ns fast
+TOT range                                   to a fall 2.70 ns before the stamps are taken, about 2.6 to 3.6 T
+later fall, or hit still high at re-arm     tot_valid low, the hit's TOA good
 start-up after the supply ramp              21.98 ns at most (channel bench, slow)
 ==========================================  ==================================
 
@@ -166,7 +171,7 @@ are the same as in that run.
 
 The crossings of the specification's ranges were run once outside CI (make
 crossings). At ss, 1.08 V and -20 C every channel row holds (TOA error 0.557
-LSB, TOT error 40.3 ps). At ff, 1.08 V and 85 C the TOA error is 0.794 LSB,
+LSB, TOT error 32.4 ps). At ff, 1.08 V and 85 C the TOA error is 0.794 LSB,
 because two hits' calibration counted one code less than the others.
 
 6. Power
@@ -179,9 +184,9 @@ below (channel bench in the CI run, extracted ring).
 ==========================  ==========  ==========  ==========
 Figure                      Typical     Slow        Fast
 ==========================  ==========  ==========  ==========
-quiescent power             11.15 uW    8.62 uW     14.36 uW
-mean energy per hit         17.22 pJ    10.92 pJ    26.13 pJ
-total at 1 MHz of hits      28.37 uW    19.54 uW    40.48 uW
+quiescent power             11.16 uW    8.62 uW     14.36 uW
+mean energy per hit         17.25 pJ    10.94 pJ    26.17 pJ
+total at 1 MHz of hits      28.41 uW    19.56 uW    40.53 uW
 ==========================  ==========  ==========  ==========
 
 When idle only the clock Schmitt, delay D, the synchroniser and the pins of

@@ -170,9 +170,9 @@ the circuits as built.
      - A hit still high at re-arm is read out with the previous hit's TOT,
        and no port shows that bank T did not fire.
      - medium
-     - The TOT latch, which launches bank T's clock and is cleared only at
-       re-arm, drives the output tot_valid, and the decoder marks the TOT
-       bad when it is low.
+     - The TOT latch launches bank T's clock and is cleared only at re-arm.
+       tot_valid follows bank T's clock by a copy of D, and the decoder
+       marks the TOT bad when it is low.
      - Decoder test of tot_valid low, and the long-hit bench: a 25 ns hit
        rising 200 ps before a clock edge, between a 5 ns and a 3 ns hit,
        with the project's goal of no wrong hit. Met at typical (schematic).
@@ -239,6 +239,12 @@ worked through with the runs named beside it.
      - medium
      - None in the circuit. A unit test compares the copies with the ring.
      - tests/test_replicas.py, which fails on any device that differs.
+   * - R6
+     - Late-falling hits stopped the ring before bank T sampled, reading
+       TOT up to a ring period short.
+     - high
+     - Stop and tot_valid follow bank T's clock by a copy of D.
+     - Channel hits 8 to 10 (function rows).
 
 4. Fourth review
 ----------------

@@ -708,3 +708,70 @@ middle of its last window. Against the CI run of e394326 this moved S by
 most, and took 25 to 28% less CPU time per model bench run, 958 to 1018 s
 against 1257 to 1382 s (model bench at the three corners, two samples each,
 the same seeds).
+
+37. TOT stamps of a stopped ring for hits that fall late
+--------------------------------------------------------
+
+A hit that fell after bank B's done, or shortly before it, was read by bank
+T from a ring that had stopped. The ring stopped on NAND(b_done, tot), with
+tot the TOT latch's own output, while bank T's clock follows tot through a
+copy of D and the ring-start replica, and then its own clock buffer. The
+late-fall probe, the channel deck cut to its first hit with a TOA of 1.91 ns
+and a width of 10 ns (extracted ring, other blocks schematic), gave the
+times below after the hit's fall at the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event after the fall
+     - typical
+     - slow
+     - fast
+   * - TOT latch set
+     - 385 ps
+     - 601 ps
+     - 264 ps
+   * - ring enable falls (at slow with b_done)
+     - 595 ps
+     - 1326 ps
+     - 398 ps
+   * - bank T's sampler clock rises
+     - 1404 ps
+     - 2202 ps
+     - 952 ps
+
+A ring stopped this way freezes at one phase, so the TOT decodes short by
+anything from zero to the gap between the stop and bank T's clock, according
+to the ring's phase at the stop. The channel deck's six hits fall at most 6.2
+ns after bank A's edge and its long hit is still high at re-arm, so no bench
+had a hit there. Three hits of 10 and 9 ns falling 7.5, 8.09 and 8.5 ns after
+bank A's edge (TOA 2.5, 1.91 and 0.5 ns) decoded at most 287 ps short at
+typical and within 56 ps at slow and fast, inside the function rows' 300 ps,
+so they did not show the fault (channel bench at the three corners). The
+freeze phase lies on a grid of one ring period, so the probe's times give
+the width that puts a stop just before bank T's clock at each corner. The
+deck's hits 8 to 10 (TOA 1.98, 1.54 and 1.55 ns, widths 10.28, 9.84 and 9.76
+ns) then decoded 567 ps short at typical, 646 and 566 ps short at slow, and
+at fast one undecodable bank T pattern and 389 ps short, and failed the
+function rows at every corner (channel bench, extracted ring).
+
+The stop now takes tot_done, bank T's clock delayed by a copy of D, as
+b_done follows bank B's token stage, and tot_valid follows tot_done, so it
+rises only after bank T has sampled. The ring's enable then falls 402, 642
+and 272 ps after bank T's sampler clock at typical, slow and fast, and
+tot_valid rises 1.72, 2.70 and 1.17 ns after the hit's fall (late-fall
+probe). Taking the stop gate and the tot_valid buffer off tot first made
+bank T clock 88, 136 and 53 ps earlier, which would move every TOT by as
+much against K_T. Copies of both gates now keep that load on tot, and bank
+T clocks 6, 7 and 4 ps later than before, from the copy of D's input on its
+clock. A first gate copy with b_done on its other input delayed b_done by 28
+ps at typical and moved hit 5's stop past one more ring period, 1.7 pJ more
+for that hit, so the copy's other input is tied low.
+
+With the mend, hits 8 to 10 decode within 20 ps of their TOT at typical, 28
+ps at slow and 12 ps at fast, and every channel row holds at the three
+corners and at the two crossings (channel bench, extracted ring). The six
+hits' TOA and TOT errors are unchanged at typical and slow. At fast hit 3
+decodes one bank T interval later, which takes the TOT rms from 17.3 to 12.9
+ps. The power at typical is 0.02841 mW against 0.02837 mW before, 0.04 pJ
+more per hit for the copy of D, its gates and the gate copies.

@@ -11,10 +11,12 @@ from .constants import COUNT_BITS, DESIGN, PHASES, STAGES, TOT_TAPS
 from .decoder import Stamp, decode_stamp, format_stamp
 
 # The deck's hits 0 to 5 are the six measured hits. Hit 6 is still high when
-# the channel re-arms, between hit 5 and hit 7.
+# the channel re-arms, between hit 5 and hit 7. Hits 8 to 10 fall after bank
+# B's done, so the TOT latch alone keeps the ring running for bank T.
 HITS          = 6
-ALL_HITS      = 8
+ALL_HITS      = 11
 LONG_HITS     = (5, 6, 7)
+LATE_HITS     = (8, 9, 10)
 HIT_RATE_HZ   = 1e6
 TOA_LIMIT_LSB = 2.0
 TOT_LIMIT_PS  = 300.0
@@ -354,6 +356,7 @@ def main(argv=None):
     try:
         record = read_record(folder, "channel.txt")
         results = evaluate(record)
+        late_results = evaluate(record, DESIGN, LATE_HITS)
         long_rows = evaluate_long(record, DESIGN, LONG_HITS)
     except (OSError, ChannelError) as error:
         print(f"channel: {error}", file=sys.stderr)
@@ -364,10 +367,11 @@ def main(argv=None):
             decoded, _ = stamp(record.hits[index], record.half)
             handle.write(format_stamp(decoded) + "\n")
 
-    print(report(results))
+    print(report(results + late_results))
     print()
     print(report_long(long_rows))
     values = figures(record, results)
+    values["bad_hits"] += sum(1 for result in late_results if result.reasons)
     values["long_wrong_hits"] = sum(1 for row in long_rows if row[3])
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

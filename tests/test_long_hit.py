@@ -19,12 +19,17 @@ GOOD = [(4950.0, 5000.0, 18.7, 1, 5000.0),
         (200.0, 25000.0, 13.8, 0, 5000.0),
         (3150.0, 3000.0, 17.0, 1, 3000.0)]
 
+# hits 8 to 10 of the deck, falling 7.5 to 8.5 ns after bank A's edge
+LATE = [(2500.0, 10000.0, 21.5, 1, 10000.0),
+        (1910.0, 10000.0, 20.9, 1, 10000.0),
+        (500.0, 9000.0, 19.5, 1, 9000.0)]
 
-def bench_text(hits=GOOD, drop=None):
+
+def bench_text(hits=GOOD, drop=None, first=0, start=60e-9):
     ring = SyntheticRing(30.0, DESIGN)
     lines = [f"vdd {SUPPLY / 2}"]
-    for index, (toa, width, rearm_ns, tot_valid, tot_width) in enumerate(hits):
-        rise = 60e-9 + index * 36e-9
+    for index, (toa, width, rearm_ns, tot_valid, tot_width) in enumerate(hits, start=first):
+        rise = start + (index - first) * 36e-9
         edge = rise + toa * 1e-12
         lines.append(f"hit {index} rise {rise:.6e} fall {rise + width * 1e-12:.6e} "
                      f"edge {edge:.6e} take {edge + 18.5e-9:.6e} energy 1.6e-11 "
@@ -41,9 +46,9 @@ def wrong(text):
     return [row[0] for row in rows if row[3]]
 
 
-def whole_text():
-    # The six hits of the channel deck, then hits 6 and 7 around re-arm, each
-    # hit with its re-arm time.
+def whole_text(late=LATE):
+    # The six hits of the channel deck, then hits 6 and 7 around re-arm and
+    # the late falls 8 to 10, each hit with its re-arm time.
     lines = six_text().splitlines()
     for index in range(6):
         rise = 100e-9 + index * 31.25e-9
@@ -57,6 +62,7 @@ def whole_text():
         elif words[0] == "rearm":
             words[2] = f"{float(words[2]) + 300e-9:.6e}"
         lines.append(" ".join(words))
+    lines += bench_text(late, first=8, start=500e-9).splitlines()[1:]
     return "\n".join(lines) + "\n"
 
 
@@ -136,6 +142,45 @@ class BrokenInput(unittest.TestCase):
                 self.assertEqual(channel.main([folder]), 0)
             self.assertIn("long_wrong_hits = 1\n", output.getvalue())
             self.assertIn("bad_hits = 0\n", output.getvalue())
+
+
+class LateFall(unittest.TestCase):
+
+    def figures(self, late):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "channel.txt"), "w") as handle:
+                handle.write(whole_text(late))
+            output = io.StringIO()
+            with redirect_stdout(output):
+                self.assertEqual(channel.main([folder]), 0)
+        return output.getvalue()
+
+    def test_late_falls_decoded_right_are_good(self):
+        output = self.figures(LATE)
+        self.assertIn("bad_hits = 0\n", output)
+        self.assertIn("long_wrong_hits = 0\n", output)
+
+    def test_stamp_of_a_stopped_ring_is_a_bad_hit(self):
+        # Bank T sampled a ring that had stopped 470 ps before the fall.
+        late = list(LATE)
+        late[1] = (1910.0, 10000.0, 20.9, 1, 9530.0)
+        self.assertIn("bad_hits = 1\n", self.figures(late))
+
+    def test_tot_valid_low_is_a_bad_hit(self):
+        late = list(LATE)
+        late[2] = (500.0, 9000.0, 19.5, 0, 9000.0)
+        self.assertIn("bad_hits = 1\n", self.figures(late))
+
+    def test_late_falls_stay_out_of_the_rms(self):
+        # A 100 ps error in one late hit moves no figure of the six hits.
+        late = list(LATE)
+        late[0] = (2500.0, 10000.0, 21.5, 1, 10100.0)
+        six = self.figures(LATE)
+        moved = self.figures(late)
+        rms = [line for line in six.splitlines() if line.startswith("tot_rms_ps")]
+        self.assertEqual(len(rms), 1)
+        self.assertIn(rms[0] + "\n", moved)
+        self.assertIn("bad_hits = 0\n", moved)
 
 
 if __name__ == "__main__":

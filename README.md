@@ -57,19 +57,25 @@ The table below gives figures beside the rows, from the same CI run.
 | Figure | Typical | Slow | Fast | Bench and view |
 |---|---|---|---|---|
 | smallest and largest bin over mean, no mismatch | 0.865, 1.122 | 0.901, 1.087 | 0.864, 1.123 | ring, extracted ring |
-| TOA and TOT mean error | +0.47 LSB, +9.4 ps | -0.30 LSB, -17.4 ps | -0.19 LSB, -10.8 ps | channel, extracted ring |
-| quiescent power and mean hit energy | 11.15 uW, 17.22 pJ | 8.62 uW, 10.92 pJ | 14.36 uW, 26.13 pJ | channel, extracted ring |
-| codes per clock period | 200.03 | 127.11 | 289.66 | channel, extracted ring |
+| TOA and TOT mean error | +0.47 LSB, +9.4 ps | -0.30 LSB, -17.4 ps | -0.19 LSB, -3.6 ps | channel, extracted ring |
+| quiescent power and mean hit energy | 11.16 uW, 17.25 pJ | 8.62 uW, 10.94 pJ | 14.36 uW, 26.17 pJ | channel, extracted ring |
+| codes per clock period | 200.04 | 127.11 | 289.69 | channel, extracted ring |
 | synchroniser time constant | | 224 ps at -20 C, 113 ps at 85 C | | synchroniser, schematic |
 
-The power row at typical, 0.02837 mW, lies 0.13 uW under the 0.0285 mW
-that a new sampler must keep to and 1.63 uW under the specification's 0.03
+The power row at typical, 0.02841 mW, lies 0.09 uW under the 0.0285 mW
+that a new sampler must keep to and 1.59 uW under the specification's 0.03
 mW. With the ring as a schematic without its wiring, the channel draws
 0.02749 mW at typical (11.15 uW quiescent, 16.34 pJ per hit; channel bench
 of an earlier run, not part of CI), over the 0.027 mW aimed for there to
 leave room for the ring's wiring. The TOA latency trim of design failure 17
 is set for the drawn ring, so that schematic run decodes TOA 0.84 LSB late
 on average.
+
+The function rows also judge hits 8 to 10 of the channel deck, which fall
+8.21 to 8.30 ns after bank A's edge, around bank B's done, so that only the
+TOT latch keeps the ring running until bank T has sampled. Their TOT errors
+lie within 20, 28 and 12 ps at typical, slow and fast. They stay out of the
+TOA and TOT error rows, which take the six hits.
 
 The stretch rows of the specification are not met: the bin at typical is
 30.66 ps against 30 ps (toa_bin_stretch), and the TOA error at typical 0.590
@@ -125,10 +131,10 @@ tried.
   stands unmet (design failure 15).
 - Supply sweep for the worst calibration fraction (design review, case 3):
   `make vdd-sweep` runs the channel at typical at 1.2000, 1.2008, 1.2016 and
-  1.2024 V, where the codes per clock period are 200.03, 200.36, 200.61 and
-  200.85 (channel bench, extracted ring). The TOA error is 0.590, 0.529,
+  1.2024 V, where the codes per clock period are 200.04, 200.36, 200.60 and
+  200.84 (channel bench, extracted ring). The TOA error is 0.590, 0.529,
   0.477 and 0.296 LSB and the TOT error 16.6, 21.6, 35.7 and 24.7 ps, with no
-  wrong hit. The fraction nearest one half, 0.61 at 1.2016 V, gives 0.477 LSB
+  wrong hit. The fraction nearest one half, 0.60 at 1.2016 V, gives 0.477 LSB
   and 35.7 ps, so the calibration's rounding is not the worst case at
   typical.
 - A hit straight after a self-test (first review, case 1): the self-test
@@ -144,16 +150,19 @@ tried.
 and at ff, 1.08 V, 85 C: the sampler, bank clock, sampler hold and ring
 benches, and the channel for the receiver and the steering (extracted ring,
 others schematic). The design uses no resistor or capacitor of the kit, so
-the passive crossing has nothing to move.
+the passive crossing has nothing to move. The channel's rows come from its
+run at both crossings on the present receiver, with the late-falling hits
+8 to 10 among the hits judged, and the other rows from an earlier make
+crossings run, whose blocks have not changed since.
 
 | Figure | ss, 1.08 V, -20 C | ff, 1.08 V, 85 C |
 |---|---|---|
 | TOA bin | 49.02 ps | 30.74 ps |
 | TOA error | 0.557 LSB | 0.794 LSB, missed |
-| TOT error | 40.3 ps | 29.5 ps |
+| TOT error | 32.4 ps | 29.5 ps |
 | hits wrong, long hit wrong | 0, 0 | 0, 0 |
 | start-up | 21.92 ns | 21.21 ns |
-| power | 0.01948 mW | 0.02636 mW |
+| power | 0.01951 mW | 0.02641 mW |
 | sampler aperture rising less falling, sampler bench on a kit data edge (not the drawn tap of the aperture_skew rows) | 12.5 ps | -3.45 ps |
 | held samplers from mid-supply | 1.3 nW | 932.5 nW |
 | bank sampling errors | 0 | 0 |
