@@ -157,11 +157,11 @@ two mismatch samples of 200 rings each.
 At typical the TOA bin is 30.66 ps and the TOA error 0.590 LSB, so the
 stretch goals of 30 ps and 0.45 LSB are not met.
 
-The plots below are drawn by doc/figures.py: the DNL of section 8 from the
-model runs of the CI run of section 12 (ea03fb7), the others from the
-channel runs of the CI run of 7a20546 and the ring deck that make
-model-corners ran then. The channel's figures in the CI run of section 12
-are the same as in that run.
+The plots below are drawn by doc/figures.py: the TOA and TOT errors from the
+channel and model runs of the CI run of section 12 (a6996ad), the DNL of
+section 8 from the model runs of the CI run of ea03fb7, whose model figures
+that run repeats, and the ring bins from the ring deck that make
+model-corners ran with the CI run of 7a20546, on the same drawn ring.
 
 .. image:: ring_bins.png
 
@@ -348,7 +348,7 @@ CI runs `signoff run` on signoff/talro.toml and signoff/ring.toml after the
 unit tests. Only a run whose last line is SIGNOFF PASS is signed off, and
 SIGNOFF OPEN means that every item that failed stands in signoff/pending.
 
-The CI run of commit ea03fb7 on a clean clone, with 8 cores, gave SIGNOFF
+The CI run of commit a6996ad on a clean clone, with 8 cores, gave SIGNOFF
 PASS for the drawn ring and SIGNOFF OPEN for the channel. The channel met 24
 of its 29 rows at every corner and mismatch sample. The five it missed,
 toa_dnl, the three aperture_skew rows and sync_margin, stand in
@@ -357,7 +357,7 @@ was caught: a keeper of the sampler ten times too wide by bank_sampling,
 every count bit's output pull-up 2 um long by monotonic through the model
 (8284 to 31256 code reversals), the self-test's lower window compare off by
 one by logic_bench, and a stop wire left on Metal2 by the ring's tap spread.
-The run took 71.0 min of wall time and 451.6 min of CPU. doc/results.md
+The run took 64.7 min of wall time and 436.3 min of CPU. doc/results.md
 gives every row's figures and margins from that run.
 
 The unit tests (make test) check the decoder over every phase and both

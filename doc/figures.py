@@ -56,7 +56,9 @@ def channel_hits(path):
             break
         if len(words) != 9 or words[-1] != "ok":
             raise FigureError(f"{path}: hit line {line!r} not understood")
-        rows.append([float(word) for word in words[1:7]])
+        # hits 0 to 5 are the six hits, the late falls follow them
+        if int(words[0]) < 6:
+            rows.append([float(word) for word in words[1:7]])
     if len(rows) != 6:
         raise FigureError(f"{path}: expected six hits, found {len(rows)}")
     return rows

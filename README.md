@@ -323,14 +323,16 @@ The table gives the time of each command from one run on this machine, with
 other simulations sharing its 8 cores, before the model bench took its
 present block runs. The model-corners line is an estimate from the model
 bench's runs in an earlier CI run, 5.8 to 6.8 min each; the model bench now
-takes 16.6 to 18.2 min of CPU per run (section 5), and make model-corners was
-not timed again.
+takes 15.5 to 16.9 min of CPU per run (section 5), and make model-corners was
+not timed again. The make channel line is the channel bench at typical in
+the CI run of section 5, with its three late-falling hits; it was not timed
+alone.
 
 | Command | CPU time | Wall time |
 |---|---|---|
 | make test on a fresh clone, co-simulation library and model built | 37 s | 37 s |
 | make demo, ring drawing included | 7.6 min | 7.6 min |
-| make channel | 29.2 min | 29.2 min |
+| make channel | 35.1 min | 44 min, under the CI run's load |
 | make flow | 1.0 min | 0.9 min |
 | make model-corners, three model bench runs at once | about 19 min | about 7 min |
 
@@ -338,50 +340,53 @@ The whole CI run is timed in section 5.
 
 ## 5. Time
 
-A whole `.ci/run` on a clean clone of commit ea03fb7, with an empty HOME on 8
-cores, took 71.0 min of wall time and 451.6 min of CPU (user time of `time
-.ci/run`; 1.7 min of system time), and ended with SIGNOFF PASS for the ring
+A whole `.ci/run` on a clean clone of commit a6996ad, with an empty HOME on 8
+cores, took 64.7 min of wall time and 436.3 min of CPU (user time of `time
+.ci/run`; 1.6 min of system time), and ended with SIGNOFF PASS for the ring
 and SIGNOFF OPEN for the channel, every open item listed in signoff/pending.
 The ring's configuration, with the build and the unit tests before it, took
-the first 5 min, the channel's benches 51.6 min (3096 s) and its planted
-faults 15.4 min (923 s), one after the other. The run before it, of e394326,
-with the model bench's sampler runs bisected over 192 ps to 0.094 ps, took
-78.8 min and 498 min of CPU. On fewer cores the wall time grows toward the CPU
-time over the cores: about 115 min on 4 cores, at CI's limit of 120 min, and
-about 230 min on 2 (estimates from the CPU time, not run).
+the first 4 min, the channel's benches 47.7 min (2861 s) and its planted
+faults 13.3 min (799 s), one after the other. The channel deck's three
+late-falling hits added about 6 min of CPU to each channel run, while the
+model and self-test benches took 8 to 14% less CPU than in the CI run of
+ea03fb7 with the same decks (71.0 min of wall time, 451.6 min of CPU). On
+fewer cores the wall time grows toward the CPU time over the cores: about
+110 min on 4 cores, near CI's limit of 120 min, and about 220 min on 2
+(estimates from the CPU time, not run).
 
-The table gives each bench's CPU time per run in the CI run of ea03fb7. For
+The table gives each bench's CPU time per run in the CI run of a6996ad. For
 the ngspice runs of the sign-off command it is each process's CPU time, read
 every 5 s while the run went on (so up to 5 s short); the model bench prints
 the CPU time of its own block runs and sweeps; the flow's is its wall time.
 The sign-off command runs 8 benches at once and the model bench 4 block runs
 of its own, so the wall time of a run under load exceeds its CPU time: the
-channel runs took 38 to 40 min of wall time for 29 to 30 min of CPU.
+channel runs took 43 to 45 min of wall time for 34 to 36 min of CPU.
 
 | Bench | Typical | Slow | Fast | Runs in CI | Total |
 |---|---|---|---|---|---|
-| channel | 28.9 min | 28.7 min | 30.3 min | 3 | 87.9 min |
-| selftest | 17.3 min | 14.9 min | 22.7 min | 3 | 54.9 min |
-| model, two mismatch samples | 18.0 and 17.9 min | 18.1 and 18.2 min | 16.6 and 17.3 min | 6 | 106.1 min |
-| model under the counter fault | 16.5 and 16.7 min | 18.8 and 18.9 min | 17.5 and 17.4 min | 6 | 105.8 min |
-| ring, no mismatch | 2.2 min | 2.9 min | 1.9 min | 3 | 7.0 min |
-| ring, mismatch at slow, -20 C and 85 C | | 2.7 to 3.1 min | | 20 | 58.2 min |
-| ring in signoff/ring.toml | 2.5 min | 3.0 min | 2.0 min | 3 | 7.5 min |
-| ring_array, mismatch | 2.4 and 2.3 min | | | 2 | 4.7 min |
-| sync, -20 C and 85 C | | 2.5 and 2.4 min | | 2 | 4.9 min |
-| bank_clock, and under the sampler keeper fault | 1.2 and 1.2 min | 1.2 and 1.1 min | 1.2 and 1.3 min | 6 | 7.2 min |
-| bank_hold | 0.2 min | 0.2 min | 0.3 min | 3 | 0.8 min |
+| channel | 35.1 min | 34.2 min | 36.4 min | 3 | 105.7 min |
+| selftest | 15.4 min | 13.1 min | 20.0 min | 3 | 48.5 min |
+| model, two mismatch samples | 16.3 and 16.4 min | 16.9 and 16.9 min | 15.5 and 15.5 min | 6 | 97.5 min |
+| model under the counter fault | 15.2 and 15.4 min | 15.0 and 14.9 min | 15.2 and 15.6 min | 6 | 91.3 min |
+| ring, no mismatch | 2.2 min | 2.8 min | 1.9 min | 3 | 6.9 min |
+| ring, mismatch at slow, -20 C and 85 C | | 2.5 to 3.3 min | | 20 | 58.0 min |
+| ring in signoff/ring.toml | 2.2 min | 2.6 min | 1.6 min | 3 | 6.4 min |
+| ring_array, mismatch | 2.0 and 1.7 min | | | 2 | 3.7 min |
+| sync, -20 C and 85 C | | 2.4 and 2.5 min | | 2 | 4.9 min |
+| bank_clock, and under the sampler keeper fault | 1.0 and 1.1 min | 1.1 and 1.0 min | 0.9 and 1.2 min | 6 | 6.3 min |
+| bank_hold | 0.2 min | 0.2 min | 0.1 min | 3 | 0.5 min |
 | flow, logic_bench, logic_reset | 1.6 min, under 0.1 min, under 0.1 min | | | 3 | 1.6 min |
 
-The model bench takes 47% of the CPU time, half of it in the rows and half
+The model bench takes 43% of the CPU time, half of it in the rows and half
 in the counter fault, which reruns it at three corners with two samples
-each; inside it the four sampler runs take about 45%, the three nominal lane
-runs 23% and the ring deck 13% (typical, first sample). The sampler keeper fault reruns the bank
-clock bench at three corners, and the logic fault the logic bench. The ring's
-stop lane fault took 5 s in signoff/ring.toml. The sampler array bench runs
+each; inside it the four sampler runs take about 44%, the three nominal lane
+runs 22% and the ring deck 14% (typical, first sample). The channel takes
+24%. The sampler keeper fault reruns the bank clock bench at three corners,
+and the logic fault the logic bench. The ring's stop lane fault took 6 s in
+signoff/ring.toml. The sampler array bench runs
 outside CI (`make sampler-array`): 7.5 to 8.6, 12.2 to 13.5 and 5.4 to 6.5
 min per run at typical, slow and fast, two runs each, all six at once, in an
-earlier run. Outside CI, the crossings take about 33 min of CPU each, most of
+earlier run. Outside CI, the crossings take about 40 min of CPU each, most of
 it the channel, and the supply sweep four channel runs.
 
 ## 6. Layout of the repository

@@ -2,7 +2,7 @@
 
 # Results of the sign-off run
 
-Run: whole .ci/run of ea03fb7 on a clean clone, 8 cores, empty HOME, 71.0 min.
+Run: whole .ci/run of a6996ad on a clean clone, 8 cores, empty HOME, 64.7 min.
 
 Each figure is the least to the greatest value over the mismatch samples of a
 corner and condition; the margin is that of the worst figure to its limit,
@@ -17,12 +17,12 @@ its model rows come from the real-number model.
 |---|---|---|---|---|---|---|---|---|
 | toa_bin | at most 60 | ps | 30.66 | 48.85 | 20.55 | 11.15 | pass | TOA bin, mean of the 62 ring transitions, extracted ring |
 | toa_error | at most 0.6 | LSB | 0.5897 | 0.5896 | 0.383 | 0.01027 | pass | TOA error rms, six hits spread across one clock period |
-| tot_error | at most 100 | ps | 16.59 | 55.77 | 17.32 | 44.23 | pass | TOT error rms, the same six hits, widths 2 to 10 ns |
+| tot_error | at most 100 | ps | 16.59 | 55.77 | 12.91 | 44.23 | pass | TOT error rms, the same six hits, widths 2 to 10 ns |
 | ring_bins_low | at least 0.5 |  |  | 0.7299 to 0.8602 at -20 C; 0.7295 to 0.8454 at 85 C |  | 0.2295 | pass | smallest of the 62 ring bins over their mean, 10 mismatch samples |
 | ring_bins_high | at most 1.5 |  |  | 1.217 to 1.294 at -20 C; 1.192 to 1.27 at 85 C |  | 0.206 | pass | largest of the 62 ring bins over their mean, 10 mismatch samples |
 | toa_dnl | at most 0.5 | LSB | 1 to 1.06 | 0.8792 to 0.8814 | 0.9918 to 1.143 | -0.6425 | fail, open | TOA DNL by code density, model, worst of 200 mismatch-sampled rings |
-| power | at most 0.03 | mW | 0.02837 |  |  | 0.001632 | pass | quiescent power at 160 MHz plus mean hit energy times 1 MHz |
-| selftest_count | at most 1 | counts | 0.05926 | 0.8007 | 0.6164 | 0.1993 | pass | self-test count against four clock periods times the ring frequency |
+| power | at most 0.03 | mW | 0.02841 |  |  | 0.001592 | pass | quiescent power at 160 MHz plus mean hit energy times 1 MHz |
+| selftest_count | at most 1 | counts | 0.05828 | 0.8007 | 0.6164 | 0.1993 | pass | self-test count against four clock periods times the ring frequency |
 | selftest_flag | at most 0 | flags | 0 | 0 | 0 | 0 | pass | wrong pass flags with the window below, around and above the count |
 | function_typical | at most 0 | hits | 0 |  |  | 0 | pass | hits missed, undecodable, or off by over 2 LSB in TOA or 300 ps in TOT |
 | function | at most 0 | hits | 0 | 0 | 0 | 0 | pass | hits missed, undecodable, or off by over 2 LSB in TOA or 300 ps in TOT |
