@@ -769,8 +769,9 @@ ps at typical and moved hit 5's stop past one more ring period, 1.7 pJ more
 for that hit, so the copy's other input is tied low.
 
 With the mend, hits 8 to 10 decode within 20 ps of their TOT at typical, 28
-ps at slow and 12 ps at fast, and every channel row holds at the three
-corners and at the two crossings (channel bench, extracted ring). The six
+ps at slow and 12 ps at fast, every channel row holds at the three corners,
+and at the two crossings no hit is wrong and the TOA error at ff, 1.08 V and
+85 C stays at 0.794 LSB, as before (channel bench, extracted ring). The six
 hits' TOA and TOT errors are unchanged at typical and slow. At fast hit 3
 decodes one bank T interval later, which takes the TOT rms from 17.3 to 12.9
 ps. The power at typical is 0.02841 mW against 0.02837 mW before, 0.04 pJ
