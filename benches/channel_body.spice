@@ -36,7 +36,8 @@
 * ring stopped before bank T's clock freezes at one phase and decodes a TOT
 * up to a ring period short. Each width puts that phase just after a stop
 * taken from the TOT latch itself at one corner (typical, slow, fast in
-* turn), which decodes 389 to 646 ps short (late-fall probe, extracted ring).
+* turn), which decodes 389 to 646 ps short or leaves bank T's pattern
+* undecodable (late-fall probe, extracted ring).
 .param d8 = 4.270n  w8 = 10.28n
 .param d9 = 4.710n  w9 = 9.84n
 .param d10 = 4.700n w10 = 9.76n

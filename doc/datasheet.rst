@@ -86,7 +86,9 @@ arrive while the channel is busy are ignored.
 
 The channel's timing is given in the table below. The delay from the hit's
 fall to tot_valid comes from the late-fall probe of design failure 37
-(extracted ring), and the start-up from the channel bench.
+(extracted ring), and the start-up from the channel bench. The latest fall
+that a bench runs is 8.30 ns after bank A's edge, so the end of the TOT range
+follows from that delay and has not been run.
 
 ==========================================  ==================================
 Item                                        Value
@@ -98,7 +100,7 @@ stamps held                                 two clock periods after bank B's edg
 re-arm                                      token's fourth stage, 3 T after bank A
 busy time after a hit                       at most 5 T (31.25 ns)
 hit's fall to tot_valid                     1.72 ns typical, 2.70 ns slow, 1.17 ns fast
-TOT range                                   to a fall 2.70 ns before the stamps are taken, about 2.6 to 3.6 T
+TOT range                                   to a fall 2.70 ns before the stamps are taken, about 2.6 to 3.6 T at slow
 later fall, or hit still high at re-arm     tot_valid low, the hit's TOA good
 start-up after the supply ramp              21.98 ns at most (channel bench, slow)
 ==========================================  ==================================

@@ -11,7 +11,7 @@ from .constants import COUNT_BITS, DESIGN, PHASES, STAGES, TOT_TAPS
 from .decoder import Stamp, decode_stamp, format_stamp
 
 # The deck's hits 0 to 5 are the six measured hits. Hit 6 is still high when
-# the channel re-arms, between hit 5 and hit 7. Hits 8 to 10 fall after bank
+# the channel re-arms, between hit 5 and hit 7. Hits 8 to 10 fall around bank
 # B's done, so the TOT latch alone keeps the ring running for bank T.
 HITS          = 6
 ALL_HITS      = 11

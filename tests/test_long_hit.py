@@ -19,10 +19,10 @@ GOOD = [(4950.0, 5000.0, 18.7, 1, 5000.0),
         (200.0, 25000.0, 13.8, 0, 5000.0),
         (3150.0, 3000.0, 17.0, 1, 3000.0)]
 
-# hits 8 to 10 of the deck, falling 7.5 to 8.5 ns after bank A's edge
-LATE = [(2500.0, 10000.0, 21.5, 1, 10000.0),
-        (1910.0, 10000.0, 20.9, 1, 10000.0),
-        (500.0, 9000.0, 19.5, 1, 9000.0)]
+# hits 8 to 10 of the deck, falling 8.21 to 8.30 ns after bank A's edge
+LATE = [(1980.0, 10280.0, 21.3, 1, 10280.0),
+        (1540.0, 9840.0, 20.9, 1, 9840.0),
+        (1550.0, 9760.0, 20.9, 1, 9760.0)]
 
 
 def bench_text(hits=GOOD, drop=None, first=0, start=60e-9):
@@ -161,20 +161,20 @@ class LateFall(unittest.TestCase):
         self.assertIn("long_wrong_hits = 0\n", output)
 
     def test_stamp_of_a_stopped_ring_is_a_bad_hit(self):
-        # Bank T sampled a ring that had stopped 470 ps before the fall.
+        # Bank T sampled a ring that had stopped 470 ps before its clock.
         late = list(LATE)
-        late[1] = (1910.0, 10000.0, 20.9, 1, 9530.0)
+        late[1] = (1540.0, 9840.0, 20.9, 1, 9370.0)
         self.assertIn("bad_hits = 1\n", self.figures(late))
 
     def test_tot_valid_low_is_a_bad_hit(self):
         late = list(LATE)
-        late[2] = (500.0, 9000.0, 19.5, 0, 9000.0)
+        late[2] = (1550.0, 9760.0, 20.9, 0, 9760.0)
         self.assertIn("bad_hits = 1\n", self.figures(late))
 
     def test_late_falls_stay_out_of_the_rms(self):
         # A 100 ps error in one late hit moves no figure of the six hits.
         late = list(LATE)
-        late[0] = (2500.0, 10000.0, 21.5, 1, 10100.0)
+        late[0] = (1980.0, 10280.0, 21.3, 1, 10380.0)
         six = self.figures(LATE)
         moved = self.figures(late)
         rms = [line for line in six.splitlines() if line.startswith("tot_rms_ps")]

@@ -325,7 +325,7 @@ present block runs. The model-corners line is an estimate from the model
 bench's runs in an earlier CI run, 5.8 to 6.8 min each; the model bench now
 takes 15.5 to 16.9 min of CPU per run (section 5), and make model-corners was
 not timed again. The make channel line is the channel bench at typical in
-the CI run of section 5, with its three late-falling hits; it was not timed
+the CI run of section 5, with its three late-falling hits, and was not timed
 alone.
 
 | Command | CPU time | Wall time |
@@ -383,10 +383,10 @@ each; inside it the four sampler runs take about 44%, the three nominal lane
 runs 22% and the ring deck 14% (typical, first sample). The channel takes
 24%. The sampler keeper fault reruns the bank clock bench at three corners,
 and the logic fault the logic bench. The ring's stop lane fault took 6 s in
-signoff/ring.toml. The sampler array bench runs
-outside CI (`make sampler-array`): 7.5 to 8.6, 12.2 to 13.5 and 5.4 to 6.5
-min per run at typical, slow and fast, two runs each, all six at once, in an
-earlier run. Outside CI, the crossings take about 40 min of CPU each, most of
+signoff/ring.toml. The sampler array bench runs outside CI
+(`make sampler-array`): 7.5 to 8.6, 12.2 to 13.5 and 5.4 to 6.5 min per run
+at typical, slow and fast, two runs each, all six at once, in an earlier
+run. Outside CI, the crossings take about 40 min of CPU each, most of
 it the channel, and the supply sweep four channel runs.
 
 ## 6. Layout of the repository
