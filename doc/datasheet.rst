@@ -47,10 +47,10 @@ the kit's stock OpenROAD flow on sg13g2_stdcell.
 The macro has the pins below. Stamps are raw codes. A bank's ten count bits
 are chain A, bits 0 to 4, then chain B, bits 0 to 4.
 
-=================  =========  =====  ==================================================
+=================  =========  =====  ===================================================================
 Pin                Direction  Width  Function
-=================  =========  =====  ==================================================
-hit                in         1      discriminator output, the rising edge is the arrival
+=================  =========  =====  ===================================================================
+hit                in         1      discriminator output, the rising edge is the arrival, edge as clk's
 clk                in         1      160 MHz reference clock
 test_mode          in         1      high runs the self-test, low stops and resets the logic
 window_low         in         6      self-test pass window, lower bound, inclusive
@@ -66,7 +66,7 @@ tot_valid          out        1      bank T holds this hit's fall
 st_count           out        6      self-test count of counter bit a0 edges
 st_pass            out        1      self-test count inside the window
 vdd, vss           supply            1.08 to 1.32 V
-=================  =========  =====  ==================================================
+=================  =========  =====  ===================================================================
 
 3. Operation and timing
 -----------------------
@@ -83,6 +83,11 @@ clock by a copy of D, and tot_valid rises with bank T's stop. The stamps
 hold for two clock periods after bank B's edge, when the pixel's registers
 take them, and the token's fourth stage then re-arms the channel. Hits that
 arrive while the channel is busy are ignored.
+
+The TOA figures hold with hit and clk driven alike, as the channel deck
+drives both through 100 ohm into 20 fF with 100 ps edges. A hit edge slower
+than the clock's delays the arrival that the channel sees, so every TOA
+decodes too small.
 
 The channel's timing is given in the table below. The delay from the hit's
 fall to tot_valid comes from the late-fall probe of design failure 37
@@ -158,6 +163,13 @@ two mismatch samples of 200 rings each.
 
 At typical the TOA bin is 30.66 ps and the TOA error 0.590 LSB, so the
 stretch goals of 30 ps and 0.45 LSB are not met.
+
+The TOA and TOT error rows are taken on the channel deck's six hits, which
+rise 0.277, 1.325, 2.375, 3.463, 4.526 and 5.590 ns after a clock edge and
+last 5.2, 10.0, 2.0, 8.4, 3.6 and 6.8 ns. The rms of six hits depends on
+where they fall against the bins (section 4). Some other sets of six spread
+evenly across the period miss 0.6 LSB at typical, and so do these six when a
+fraction of a percent of bin moves one hit's calibration by a code.
 
 The plots below are drawn by doc/figures.py: the TOA and TOT errors from the
 channel and model runs of the CI run of section 12 (a6996ad), the DNL of

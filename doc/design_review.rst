@@ -245,6 +245,12 @@ worked through with the runs named beside it.
      - high
      - Stop and tot_valid follow bank T's clock by a copy of D.
      - Channel hits 8 to 10 (function rows).
+   * - R7
+     - The TOA and TOT errors read as holding for any hits, though taken on
+       the deck's six hits with edges like the clock's.
+     - medium
+     - Datasheet sections 3 and 5 state both.
+     - The channel deck's hits and drivers.
 
 4. Fourth review
 ----------------

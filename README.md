@@ -75,7 +75,9 @@ The function rows also judge hits 8 to 10 of the channel deck, which fall
 8.21 to 8.30 ns after bank A's edge, around bank B's done, so that only the
 TOT latch keeps the ring running until bank T has sampled. Their TOT errors
 lie within 20, 28 and 12 ps at typical, slow and fast. They stay out of the
-TOA and TOT error rows, which take the six hits.
+TOA and TOT error rows, which take the six hits. The datasheet's section 5
+names those six hits and says where other hits may miss the TOA error row,
+and its section 3 says how hit and clk must be driven for the TOA figures.
 
 The stretch rows of the specification are not met: the bin at typical is
 30.66 ps against 30 ps (toa_bin_stretch), and the TOA error at typical 0.590
