@@ -91,7 +91,8 @@ decodes too small.
 
 The channel's timing is given in the table below. The delay from the hit's
 fall to tot_valid comes from the late-fall probe of design failure 37
-(extracted ring), and the start-up from the channel bench. The latest fall
+(extracted ring), a deck outside the project's benches that no make target
+repeats, and the start-up from the channel bench. The latest fall
 that a bench runs is 8.30 ns after bank A's edge, so the end of the TOT range
 follows from that delay and has not been run.
 
@@ -169,7 +170,9 @@ rise 0.277, 1.325, 2.375, 3.463, 4.526 and 5.590 ns after a clock edge and
 last 5.2, 10.0, 2.0, 8.4, 3.6 and 6.8 ns. The rms of six hits depends on
 where they fall against the bins (section 4). Some other sets of six spread
 evenly across the period miss 0.6 LSB at typical, and so do these six when a
-fraction of a percent of bin moves one hit's calibration by a code.
+fraction of a percent of bin moves one hit's calibration by a code
+(channel deck at typical, extracted ring, in runs outside CI that no make
+target repeats).
 
 The plots below are drawn by doc/figures.py: the TOA and TOT errors from the
 channel and model runs of the CI run of section 12 (a6996ad), the DNL of

@@ -250,7 +250,7 @@ worked through with the runs named beside it.
        the deck's six hits with edges like the clock's.
      - medium
      - Datasheet sections 3 and 5 state both.
-     - The channel deck's hits and drivers.
+     - The channel bench, with those hits and drivers.
 
 4. Fourth review
 ----------------

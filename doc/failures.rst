@@ -717,8 +717,9 @@ T from a ring that had stopped. The ring stopped on NAND(b_done, tot), with
 tot the TOT latch's own output, while bank T's clock follows tot through a
 copy of D and the ring-start replica, and then its own clock buffer. The
 late-fall probe, the channel deck cut to its first hit with a TOA of 1.91 ns
-and a width of 10 ns (extracted ring, other blocks schematic), gave the
-times below after the hit's fall at the pin.
+and a width of 10 ns (extracted ring, other blocks schematic; a deck outside
+the project's benches, which no make target repeats), gave the times below
+after the hit's fall at the pin.
 
 .. list-table::
    :header-rows: 1
@@ -774,5 +775,7 @@ and at the two crossings no hit is wrong and the TOA error at ff, 1.08 V and
 85 C stays at 0.794 LSB, as before (channel bench, extracted ring). The six
 hits' TOA and TOT errors are unchanged at typical and slow. At fast hit 3
 decodes one bank T interval later, which takes the TOT rms from 17.3 to 12.9
-ps. The power at typical is 0.02841 mW against 0.02837 mW before, 0.04 pJ
-more per hit for the copy of D, its gates and the gate copies.
+ps. The power at typical is 0.02841 mW against 0.02837 mW before: 17.25
+pJ per hit against 17.22 pJ for the copy of D, its gates and the gate
+copies, and 11.16 uW quiescent against 11.15 uW (channel bench in the CI
+runs of a6996ad and ea03fb7).
